@@ -1,0 +1,62 @@
+#------------------------------------------------------------------------------
+# Makefile  Build, test and sign-off of the Gruvic converter
+#------------------------------------------------------------------------------
+PYTHON  ?= python3
+NGSPICE ?= ngspice
+SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
+
+RTL     := rtl/gruvic_control.sv rtl/gruvic_sar.sv
+COSIM   := build/cosim/gruvic_cosim.so
+STAMP   := build/python.stamp
+
+.PHONY: all cosim lint test converter signoff logic-reset clean
+
+all: cosim
+
+#------------------------------------------------------------------------------
+# Python tools
+#------------------------------------------------------------------------------
+$(STAMP): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+#------------------------------------------------------------------------------
+# Control logic for ngspice
+#------------------------------------------------------------------------------
+# vlnggen sorts the output vectors by storage width before it maps them onto
+# the bench's nodes, so the build stops unless they kept the declared order.
+$(COSIM): benches/gruvic_cosim.v $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && $(NGSPICE) vlnggen $(addprefix ../../,$^) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	grep -o 'pins_[a-z]*' build/cosim/gruvic_cosim_obj_dir/outputs.h | tr '\n' ' ' | grep -qx 'pins_a pins_b pins_code '
+	test -f $@
+
+cosim: $(COSIM)
+
+lint:
+	verilator --lint-only -Wall --top-module gruvic_control $(RTL)
+
+# Reset test in Icarus; prints reset_unknown_bits.
+logic-reset: $(RTL) tb/gruvic_control_reset_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset.vvp tb/gruvic_control_reset_tb.sv $(RTL)
+	vvp -n build/logic/reset.vvp
+
+#------------------------------------------------------------------------------
+# Tests and runs
+#------------------------------------------------------------------------------
+test: $(STAMP) lint
+	$(PYTHON) -m pytest -q tests
+
+# Main job: the whole converter at typical, with a plot of its codes.
+converter: $(STAMP) $(COSIM)
+	$(SIGNOFF) sim signoff/gruvic.toml converter --corner typ -j $(JOBS)
+	$(PYTHON) -m gruvic.plot build/signoff/gruvic.sim.converter/spec/converter/typ build/converter_codes.png
+
+signoff: $(STAMP) $(COSIM)
+	$(SIGNOFF) run signoff/gruvic.toml -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+* Gruvic converter: ramp, sine and mode change on transistors
+*------------------------------------------------------------------------------
+* converter.sp  Whole converter with the co-simulated control logic
+*------------------------------------------------------------------------------
+.include ../spice/gruvic_adc.spice
+.include gruvic_rig.spice
+
+*------------------------------------------------------------------------------
+* Stimulus
+*------------------------------------------------------------------------------
+* 64 conversions of a ramp inside the clipping level, 32 of a coherent sine
+* (15 periods, 4.6875 MHz), then a dc level while MODE selects channel A alone
+* and returns.
+.param ramp_start=200n  ramp_stop=6600n  ramp_peak=0.72
+.param sine_start=6600n sine_freq=4.6875meg sine_peak=0.70
+.param hold_start=9800n hold_level=0.2
+.param single_on=10000n single_off=11400n stop=12400n
+
+bstim  stim  0  v = time < ramp_start ? -ramp_peak
++               : time < ramp_stop ? ramp_peak*(2*(time-ramp_start)/(ramp_stop-ramp_start) - 1)
++               : time < hold_start ? sine_peak*sin(2*pi*sine_freq*(time-sine_start))
++               : hold_level
+bsrcp  srcp  0  v = 0.7 + v(stim)/2
+bsrcn  srcn  0  v = 0.7 - v(stim)/2
+vmode  mode_src 0  pwl(0 0 {single_on} 0 {single_on+0.1n} {vddd} {single_off} {vddd} {single_off+0.1n} 0)
+
+*------------------------------------------------------------------------------
+* Supply charge
+*------------------------------------------------------------------------------
+* Each capacitor integrates its supply's current, so the average power comes
+* from the exact charge rather than from the stored time points.
+fqdd   0  qdd   vvdda  1
+cqdd   qdd   0  1
+rqdd   qdd   0  1e15
+fqref  0  qref  vvref  1
+cqref  qref  0  1
+rqref  qref  0  1e15
+
+*------------------------------------------------------------------------------
+* Analysis
+*------------------------------------------------------------------------------
+* Whole interleaved conversions of the ramp: 25 frames of 200 ns.
+.param power_from=1000n power_to=6000n
+* ngspice cuts trtol to 1 around XSPICE devices; the bridges' edges are
+* breakpoints already, so trtol is kept at 7 to halve the run time.
+.option interp xtrtol=7 reltol=1e-3
+.tran 1n {stop} uic
+.save v(stim) v(qdd) v(qref)
+
+* stimulus windows for the code check
+.meas tran window_ramp_start param='ramp_start'
+.meas tran window_ramp_stop  param='ramp_stop'
+.meas tran window_ramp_count param='64'
+.meas tran window_sine_start param='sine_start'
+.meas tran window_sine_freq  param='sine_freq'
+.meas tran window_sine_count param='32'
+.meas tran window_hold_start param='hold_start'
+.meas tran window_hold_level param='hold_level'
+
+* supply power
+.meas tran qdd_from  find v(qdd)  at={power_from}
+.meas tran qdd_to    find v(qdd)  at={power_to}
+.meas tran qref_from find v(qref) at={power_from}
+.meas tran qref_to   find v(qref) at={power_to}
+.meas tran power_uw  param='-1e6*(vdd*(qdd_to-qdd_from) + vref*(qref_to-qref_from))/(power_to-power_from)'
+
+.control
+set num_threads=1
+run
+wrdata stimulus.txt v(stim)
+eprvcd d_clk a19 b19 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_mode > logic.vcd
+.endc
+.end

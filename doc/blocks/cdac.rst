@@ -1,0 +1,179 @@
+..
+   cdac.rst  Capacitive DAC of one Gruvic channel
+
+===========================
+gruvic_cdac, capacitive DAC
+===========================
+
+1. Design
+=========
+
+The DAC holds one split binary capacitor array per side. The input is sampled
+on the top plates (TOPP and TOPN), which also feed the comparator, and the
+bottom plates are driven between VREF and VSSA. Every capacitor is a cap_cmim
+with PLUS, the MIM top plate, on the top-plate net, because that plate has
+the smaller parasitic to the substrate.
+
+The half-unit is a 2 x 2 um cap_cmim of about 6.3 fF. Weight i (i = 0 to 6)
+is 2^i units, built as two equal halves (a and b) of 2^i half-units each. A
+dummy unit, one half-unit at VREF and one at VSSA, completes 128 units, or
+about 1.6 pF a side. Each half is one instance with m equal to its number of
+half-units, so the copies of one half share a single mismatch draw.
+
+The P side also carries two dither capacitors: a half-unit (1/2 LSB) and a
+1.4 x 1.4 um cap_cmim (1/4 LSB, 3.16 fF). The 1.4 um square is half of the
+2 um square within 0.1% once the perimeter term is counted. The N side holds
+fixed copies of both with their bottom plates at VSSA, so both sides carry
+the same total capacitance.
+
+Every control input is buffered by two inverters on VDDA. The buffered
+control drives the a half of its own side and the complement drives the b
+half of the other side, each through an inverter between VREF and VSSA
+whose PMOS source and n-well sit at VREF. The driver gates swing to VDDA,
+which turns the PMOS hard off, so between steps the array draws only
+leakage from VREF.
+
+2. Ports
+========
+
+The ports are listed below in SPICE order.
+
+=================  ======  ====================================================
+Port               Dir     Function
+=================  ======  ====================================================
+topp, topn         inout   top plates, sampled by gruvic_sampler
+phigh6 .. phigh0   in      weight i high: P side was higher
+nhigh6 .. nhigh0   in      weight i high: N side was higher
+dither1, dither0   in      raise TOPP by 1/2 and 1/4 LSB
+vdda               supply  control buffers, 1.08 to 1.32 V
+vref               supply  bottom-plate level, 0.8 V
+vssa               supply  ground
+=================  ======  ====================================================
+
+3. Operation
+============
+
+With every control low (reset), each a half sits at VREF and each b half at
+VSSA on both sides. The table below gives the bottom-plate moves for each
+control. PHIGH[i] and NHIGH[i] must never be high together.
+
+=============  ===================  ===================  ========================
+Control high   P side               N side               Differential step
+=============  ===================  ===================  ========================
+PHIGH[i]       a half to VSSA       b half to VREF       -6.25 mV x 2^i
+NHIGH[i]       b half to VREF       a half to VSSA       +6.25 mV x 2^i
+DITHER1        dither half-unit     none                 +3.125 mV (1/2 LSB)
+               to VREF
+DITHER0        dither 1/4 unit      none                 +1.56 mV (1/4 LSB)
+               to VREF
+=============  ===================  ===================  ========================
+
+Each switched half moves its top plate by VREF x 2^i / 256, so the top-plate
+common mode stays at the sampled level during the conversion. The steps
+shown are ideal and shrink by C_T / (C_T + C_P), where C_P is the total
+top-plate parasitic and C_T the array capacitance. The dither capacitors
+count in C_P for this purpose, because they hold sampled charge and add no
+DAC range. The clipping level is 1.6 Vpp / (1 + C_P/C_T), and C_P/C_T must
+stay at or below 4% at every corner, the cap_cmim bcs corner included.
+
+4. Devices
+==========
+
+The drivers are sized for a settling time constant near 0.5 ns on their
+half, within the 5 ns that each comparison cycle gives the DAC. The sizes
+are listed below (all lengths 0.13 um).
+
+============  ===========  ========  ========  ============================
+Weight        Half load    PMOS      NMOS      Control buffers (P / N)
+============  ===========  ========  ========  ============================
+6             404 fF       4 um      1 um      1 / 0.5 um
+5             202 fF       2 um      0.5 um    1 / 0.5 um
+4             101 fF       1 um      0.3 um    1 / 0.5 um
+3 to 0        50 fF max.   0.5 um    0.15 um   0.5 / 0.25 um
+dither        6.3 fF max.  0.5 um    0.15 um   0.5 / 0.25 um, one stage
+============  ===========  ========  ========  ============================
+
+The PMOS sees only 0.8 V of gate drive, so it is four times the width of the
+NMOS and sets the slower edge. The time constants measured on bottom_n6b
+are listed below. They come from the schematic, in hand runs of the cdac
+bench deck at each corner with that node probed, which also gave the VREF
+current between steps.
+
+==========  ============  ============  ==================
+Corner      Rising edge   Falling edge  Idle VREF current
+==========  ============  ============  ==================
+typ         0.42 ns       0.32 ns       0.15 nA
+slow_cold   0.59 ns       0.45 ns       0.01 nA
+fast_hot    0.28 ns       0.29 ns       42 nA
+==========  ============  ============  ==================
+
+The estimated wire loads in the netlist are 15 fF on each top plate (straps
+across the 52 um array and the run to the sampler and comparator) and 15,
+8 and 4 fF on each bottom-plate net of weights 6, 5 and 4.
+
+The DAC's own share of C_P/C_T is about 1.5%, of which 0.59% comes from the
+dither capacitors and their fixed copies and 0.94% from the top-plate wire
+load.
+The sampler switch and the comparator input pair make up the rest.
+
+5. Results
+==========
+
+The figures below come from the schematic, bench cdac, with the sampler and
+comparator of the project as the load. Each was made by
+``signoff sim signoff/gruvic.toml cdac --corner CORNER -j 2``. Weights are
+differential steps in LSB of 6.25 mV, ideally 2^i, and every weight and
+dither step carries the same gain loss as cp_ratio_pct.
+
+======================  ========  =========  ========  ========
+Figure                  typ       slow_cold  slow_hot  fast_hot
+======================  ========  =========  ========  ========
+weight0_lsb             0.9695    0.9716     0.9717    0.9670
+weight1_lsb             1.939     1.943      1.943     1.934
+weight2_lsb             3.878     3.887      3.887     3.868
+weight3_lsb             7.756     7.773      7.774     7.736
+weight4_lsb             15.51     15.55      15.55     15.47
+weight5_lsb             31.03     31.09      31.09     30.95
+weight6_lsb             62.05     62.19      62.19     61.89
+dither1_lsb             0.4848    0.4858     0.4859    0.4835
+dither0_lsb             0.2427    0.2428     0.2428    0.2426
+cp_ratio_pct            3.14      2.92       2.91      3.41
+settle_error_lsb        0.0005    0.016      0.0015    0.0009
+sequence_lsb            -21.82    -21.86     -21.86    -21.76
+vref_energy_pj          1.00      1.09       1.09      0.91
+======================  ========  =========  ========  ========
+
+At typ the reference supplies 1.0 pJ per conversion, which is 10 uW for both
+channels at 10 MS/s aggregate. One run takes about 45 s of CPU time.
+
+6. Verification
+===============
+
+The bench benches/cdac.sp samples 0.7 V on the top plates through 25 ohm a
+side and gruvic_sampler, with TRACK high from 5 to 30 ns. The comparator's
+CLK is held low. The comparator is in reset at the sampling instant and
+while the DAC settles, and the decision threshold depends on the top-plate
+capacitance in that state only. Every control comes from a PWL source with
+100 ps edges behind 200 ohm.
+
+PHIGH0 to PHIGH6, DITHER1 and DITHER0 are then raised in turn for 10 ns each,
+20 ns apart. A full conversion follows with DITHER1 and the decisions
+1 0 0 1 0 1 1 (PHIGH for 1, NHIGH for 0), one weight every 10 ns, and a
+return to reset. The bench prints the figures below. Each measurement starts
+from a failing value, and a failed one prints failing figures and ends the
+run with an error.
+
+====================  =========================================================
+Figure                Definition
+====================  =========================================================
+weight0_lsb ..        differential step of each PHIGH weight, in LSB
+weight6_lsb
+dither1_lsb,          differential step of each dither capacitor, in LSB
+dither0_lsb
+cp_ratio_pct          100 x (64 / weight6_lsb - 1), which is C_P/C_T in percent
+settle_error_lsb      worst difference between 5 ns and 9.8 ns after any
+                      control edge, in LSB
+sequence_lsb          net step of the conversion sequence, ideally -22.5 LSB,
+                      which checks the NHIGH polarity
+vref_energy_pj        energy from VREF over the conversion and its reset
+====================  =========================================================

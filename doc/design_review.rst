@@ -1,0 +1,117 @@
+=======================
+Gruvic Design Review
+=======================
+
+1. Findings
+===========
+
+The Gruvic Architecture was reviewed before design work by reading and hand
+calculation, and a second set of cases was raised against it and the specification
+later. Each finding is listed below with its failing case, its severity, the
+fix taken and the test or run that covers it. A finding whose covering test
+is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - dc input 1/4 LSB from a code centre, channel offsets 0 and 3.1 mV:
+       channel means differ by about 0.46 LSB, an fs/2 tone near -55 dBFS
+     - serious
+     - subtractive dither of 0 to 3/4 LSB from a second LFSR
+       (x^31 + x^28 + 1), two capacitors on the P side of the DAC, removed
+       with the fractional bits
+     - dither capacitors in the DAC and their steps in the cdac bench;
+       dither LFSR and its output with each code in the logic; dither
+       removal in the converter bench's code check. The model's spur_dc
+       figure over several dc levels is not built yet (signoff/pending).
+   * - D2
+     - C_P/C_T of 6% gives a clipping level of 1.51 Vpp, 7 LSB of code
+       error against the ideal 6.25 mV transfer
+     - serious
+     - C_P/C_T held at or below 4% at every corner; code error judged after
+       a fitted gain and offset; gain error and clipping level printed
+     - cdac bench (cdac.cp_ratio_pct, project row), converter bench
+       (converter.gain_error_pct, converter.full_scale_vpp); the shortfall
+       against 1.6 Vpp stands in signoff/pending as the project row
+       full_scale
+   * - D3
+     - ss, -40 C: the chopper's transmission gates have a dead band near
+       0.5 V; a step from -FS to mid-scale misses 3 mV, and the tracking
+       time constant moves by 0.7 ns over the swing
+     - serious
+     - NMOS gates of the chopper bootstrapped while it conducts, small
+       PMOS, chopper off in the hold phase so each boost capacitor is
+       refreshed
+     - sampler bench at every corner (full-scale steps with and without a
+       chop reversal, and steps from either full scale to mid-scale). The
+       model's sampling error from a 4.9 MHz block simulation is not built
+       yet.
+   * - D4
+     - a 256-sample ramp plus a 64-sample sine on transistors takes 27 to
+       107 CPU minutes on one core
+     - serious
+     - 64-sample ramp and 32-sample sine at typical; 32-sample ramp at the
+       other corners; only codes and supply charge saved
+     - the CI run, whose wall time and CPU time a bench are recorded in the
+       README
+   * - D5
+     - 4/0.5 um input pair at ss, -40 C, 0.6 V common mode has almost no
+       overdrive; an offset search on the SR latch can hide a slow decision
+     - moderate
+     - input common mode 0.7 V; pair sized from a slow_cold operating
+       point; bench reads the StrongARM outputs with the latch preset to the
+       opposite answer, +3 mV and -3 mV beyond the offset, an unresolved
+       trial counted as a failure
+     - comparator bench, gruvic.decision and its tests
+   * - D6
+     - a 1/0.13 um latch adds 6.4 mV of offset, 7.5 mV in all against 6 mV
+     - moderate
+     - 12/0.25 um pair, latch devices of at least 1.6 um2
+     - comparator bench, offset_sigma row at four corners
+   * - D7
+     - multiplying a clipped code by -1 wraps 0 to 256, which reads as 0,
+       and pulls the notch by 2.4 LSB in 1 ms
+     - moderate
+     - the output chopper mirrors a code by inversion (255 - k)
+     - logic (rtl/gruvic_control.sv); converter tests with a missing
+       mirror. The logic bench with chopped codes 0, 127, 128 and 255 and
+       the model tests are not built yet.
+   * - R1
+     - each channel's chopper turned on at the edge on which the other
+       channel samples; a sign reversal near full scale moves the
+       chopper's inner nodes by up to 0.8 V and disturbs the other
+       channel's sample by about 1 LSB through the shared source
+     - serious
+     - CHOP changes in cycle 19 with the chopper off; CHOPEN rises with
+       TRACK at the start of cycle 0, 10 ns after the other channel sampled.
+       The old schedule was not simulated.
+     - converter bench (both channels on transistors at typical) and
+       agreement bench at every corner
+   * - R2
+     - CHOPEN falling and DITHER stepping on the sampling edge put a
+       chop-dependent charge into the sample, or, read as the end of cycle
+       9, DITHER arrives after the first comparison and the first bit is
+       wrong for inputs within 3/4 LSB of mid-scale
+     - serious
+     - CHOPEN falls and DITHER is applied at the start of cycle 10;
+       comparisons in cycles 10 to 17; code registered and DAC reset at the
+       start of cycle 18, 10 ns before the other channel samples
+     - logic (rtl/gruvic_sar.sv) and the converter bench
+   * - R3
+     - no bench measures the signal-dependent tracking delay at 4.9 MHz; a
+       1 ns variation of the tracking time constant over the swing takes
+       SNDR to about 41 dB while the step benches pass
+     - serious
+     - the model's sampling error is to be fitted against input level and
+       slope from a 4.9 MHz, -1 dBFS simulation of the transistor sampling
+       network with both chop signs at every corner
+     - not built yet (signoff/pending). Partly covered now by the
+       converter bench's 4.6875 MHz sine on transistors at typical
+       (converter.sine_error_lsb) and the sampler bench's tau_spread_ns.
