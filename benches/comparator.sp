@@ -2,8 +2,6 @@ gruvic comparator: offset, decision time and energy
 *------------------------------------------------------------------------------
 * comparator.sp  Offset search, decision time and energy of the comparator
 *------------------------------------------------------------------------------
-.include ../spice/gruvic_sampler.spice
-.include ../spice/gruvic_cdac.spice
 .include ../spice/gruvic_comparator.spice
 
 .param vdd=1.2
@@ -16,17 +14,20 @@ gruvic comparator: offset, decision time and energy
 *------------------------------------------------------------------------------
 * supplies
 *------------------------------------------------------------------------------
-vdda   vdda 0 {vdd}
+* Every supply ramps up from zero in 0.5 ns and each trial starts with uic,
+* because the rsil resistors keep the operating point from converging at
+* slow_cold and its transient fallback cost a minute a trial.
+vdda   vdda 0 pwl(0 0 0.5n {vdd})
 vssa   vssa 0 0
-vddd   vddd 0 {vddd}
+vddd   vddd 0 pwl(0 0 0.5n {vddd})
 
 *------------------------------------------------------------------------------
 * differential input
 *------------------------------------------------------------------------------
-* The preset level holds until 3 ns, then the sampler tracks the trial level
-* for 4 ns and holds it on the DAC 1 ns before the clock rises.
-vinp   srcp vssa pwl(0 {vcm+vpreset/2} 3n {vcm+vpreset/2} 3.1n {vcm+vtrial/2})
-vinn   srcn vssa pwl(0 {vcm-vpreset/2} 3n {vcm-vpreset/2} 3.1n {vcm-vtrial/2})
+* The preset level holds until 44 ns, then the sampler tracks the trial
+* level for 4 ns and holds it on the DAC 1 ns before the clock rises.
+vinp   srcp vssa pwl(0 0 0.5n {vcm+vpreset/2} 44n {vcm+vpreset/2} 44.1n {vcm+vtrial/2})
+vinn   srcn vssa pwl(0 0 0.5n {vcm-vpreset/2} 44n {vcm-vpreset/2} 44.1n {vcm-vtrial/2})
 rsrcp  srcp rinp 25
 rsrcn  srcn rinn 25
 
@@ -35,23 +36,24 @@ xrinp  rinp inp_r vssa rsil w=2u l=13u
 xrinn  rinn inn_r vssa rsil w=2u l=13u
 
 * sampler and DAC as in the channel, the DAC in its reset state
-* TRACK is low at the operating point, so the boost capacitors start
-* charged, and falls 1 ns before the trial comparison.
+* TRACK stays low for 40 ns after power-up, because the sampler's boost
+* capacitors charge from empty with a time constant near 6 ns. It falls 1 ns
+* before the trial comparison.
 * They have a supply of their own, to keep their current out of energy_pj.
 xsamp  inp_r inn_r topp topn track vddf vssa gruvic_sampler
 xdac   topp topn ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl vddf vref vssa gruvic_cdac
-vddf   vddf vssa {vdd}
+vddf   vddf vssa pwl(0 0 0.5n {vdd})
 vctl   ctl vssa 0
-vref   vref vssa {vref}
-vtrack tracks vssa pwl(0 0 0.2n 0 0.3n {vdd} 7n {vdd} 7.1n 0)
+vref   vref vssa pwl(0 0 0.5n {vref})
+vtrack tracks vssa pwl(0 0 40n 0 40.1n {vdd} 48n {vdd} 48.1n 0)
 rtrack tracks track 200
 
 *------------------------------------------------------------------------------
 * clock
 *------------------------------------------------------------------------------
-* One preset comparison from 0.5 to 3 ns, then the trial from 8 to 13 ns and
-* a full reset phase after it for the energy window.
-vclk   clks vssa pwl(0 0 0.5n 0 0.6n {vdd} 3n {vdd} 3.1n 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
+* One preset comparison from 41.5 to 44 ns, then the trial from 49 to 54 ns
+* and a full reset phase after it for the energy window.
+vclk   clks vssa pwl(0 0 41.5n 0 41.6n {vdd} 44n {vdd} 44.1n 0 49n 0 49.1n {vdd} 54n {vdd} 54.1n 0)
 rclk   clks clk 1k
 
 *------------------------------------------------------------------------------
@@ -88,7 +90,7 @@ repeat 10
   end
   alterparam vtrial = $trial
   reset
-  tran 20p 13.1n
+  tran 100p 54.1n uic
   meas tran vsup find v(vdda) at=1n
   let half = 0.5*vsup
   meas tran tclk when v(clk)=$&half rise=2
@@ -124,7 +126,7 @@ foreach side 1 -1
   alterparam vtrial = $&trial
   alterparam vpreset = $&preset
   reset
-  tran 10p 18.1n
+  tran 50p 59.1n uic
   meas tran vsup find v(vdda) at=1n
   if $side > 0
     wrdata trial_pos.txt v(clk) v(xdut.sap) v(xdut.san) v(outp)
@@ -132,7 +134,7 @@ foreach side 1 -1
     wrdata trial_neg.txt v(clk) v(xdut.sap) v(xdut.san) v(outp)
   end
   * Energy is the mean of the two trial cycles, each of which flips the latch.
-  meas tran qsup integ i(vdda) from=7.9n to=17.9n
+  meas tran qsup integ i(vdda) from=48.9n to=58.9n
   let energy = $energy - 0.5*qsup*vsup
   set energy = "$&energy"
 end

@@ -97,46 +97,51 @@ tail node               0.101 V
 5. Testbench
 ============
 
-The testbench ``benches/comparator.sp`` drives the inputs from a differential
-source around 0.7 V through 25 ohm a side and an rsil of 50 ohm, onto a
-cap_cmim of 1.6 pF a side that stands for the sampled CDAC top plates. The
-sampler and CDAC cells did not exist when the testbench was written, so this
-stand-in is used. Each output is loaded by an inverter of standard-cell size
-on the logic supply. CLK comes from a PWL source with 100 ps edges behind
-1 kohm.
+The testbench ``benches/comparator.sp`` drives the inputs as in the channel:
+a differential source around 0.7 V, 25 ohm a side, an rsil of 50 ohm, the
+sampler, and the DAC with every control low. Each output is loaded by an
+inverter of standard-cell size on the logic supply. CLK and TRACK come from
+PWL sources with 100 ps edges behind a resistor. The sampler and the DAC
+have a supply of their own, so that the energy figure is the comparator's.
 
-Every trial is one transient. A comparison with 100 mV of the opposite sign
-first presets the SR latch, the input then steps to the trial value and
-settles for 5 ns, and CLK rises for a 5 ns evaluation. The answer is read from
-the StrongARM outputs at the end of that window, and a trial whose outputs
-are less than half the supply apart is unresolved.
+Every trial is one transient started from zero with uic. The supplies ramp
+up in 0.5 ns and TRACK stays low for 40 ns, because the sampler's boost
+capacitors charge from empty with a time constant near 6 ns. A comparison
+with 100 mV of the opposite sign then presets the SR latch while the sampler
+tracks. The input steps to the trial value, the sampler tracks it for 4 ns
+and holds it 1 ns before CLK rises for a 5 ns evaluation. The operating point
+was given up because the rsil resistors keep it from converging at
+slow_cold, and its transient fallback cost about a minute a trial.
 
 The offset is found by ten steps of bisection over +/-40 mV, which resolves
-0.08 mV. The decision time is then measured at 3 mV above and 3 mV below that
-offset, each with the latch preset to the opposite answer. It runs from CLK
-crossing half the supply at the pin to the later of two events: the StrongARM
-outputs separating by half the supply, or OUTP (OUTN for the negative case)
-crossing half the supply. In every run so far the latch output is the later
-one, by about 0.1 to 0.3 ns. The worst of the two cases is printed.
+0.08 mV, read from the StrongARM outputs at the end of the evaluation window.
+A trial whose outputs are less than half the supply apart, or an offset at
+the edge of the search range, makes the testbench print
+``offset_mv = unresolved``, which fails the row.
 
-An unresolved trial, a wrong answer, a latch that did not hold its preset, or
-an offset at the edge of the search range makes the testbench print
-``decision_ns = unresolved`` and ``offset_mv = unresolved``, which fails both
-rows.
+Two decision trials follow, at 3 mV above and 3 mV below that offset, each
+with the latch preset to the opposite answer. Their waveforms are written to
+``trial_pos.txt`` and ``trial_neg.txt``, and ``gruvic.decision`` times each
+from CLK crossing half the supply at the pin to the later of two events: the
+StrongARM outputs separating by half the supply, or OUTP crossing half the
+supply towards the expected answer. A trial that does not resolve within the
+5 ns evaluation, or resolves to the wrong answer, prints
+``decision_ns = unresolved``, never a time. The worst of the two is printed.
 
 The energy per comparison is the VDDA charge over one whole clock period,
 from just before CLK rises to the same point of the next cycle, times VDDA. It
-is the mean of the two decision-time cycles, both of which flip the SR latch,
-so it is a little above the mean over random input.
+is the mean of the two decision trials, both of which flip the SR latch, so it
+is a little above the mean over random input.
 
-One run of the testbench takes about 12 s of CPU time.
+One run of the testbench takes about 100 s of CPU time at slow_cold.
 
 6. Results
 ==========
 
-The figures below come from the schematic, with the stand-in load of
-section 5, in the comparator testbench with 30 mismatch samples at each
-corner.
+The figures below come from the schematic in an earlier form of the
+testbench, in which a cap_cmim of 1.6 pF a side stood for the sampler and DAC,
+with 30 mismatch samples at each corner. The figures of the present testbench
+at every corner are in the project's README.
 
 =====================================  ===========  ===========  ===========
 figure                                 typ          slow_cold    fast_hot
