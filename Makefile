@@ -53,7 +53,7 @@ test: $(STAMP) lint
 # Main job: the whole converter at typical, with a plot of its codes.
 converter: $(STAMP) $(COSIM)
 	$(SIGNOFF) sim signoff/gruvic.toml converter --corner typ -j $(JOBS)
-	$(PYTHON) -m gruvic.plot build/signoff/gruvic.sim.converter/spec/converter/typ build/converter_codes.png
+	$(PYTHON) -m gruvic.plot $(addprefix build/signoff/gruvic.sim.converter/spec/converter/typ/,ramp_low ramp_high sine mode) build/converter_codes.png
 
 signoff: $(STAMP) $(COSIM)
 	$(SIGNOFF) run signoff/gruvic.toml -j $(JOBS)

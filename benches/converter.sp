@@ -8,21 +8,23 @@
 *------------------------------------------------------------------------------
 * Stimulus
 *------------------------------------------------------------------------------
-* 64 conversions of a ramp inside the clipping level, 32 of a coherent sine
-* (15 periods, 4.6875 MHz), then a dc level while MODE selects channel A alone
-* and returns.
+* The record holds 64 conversions of a ramp inside the clipping level, 32 of a
+* coherent sine (15 periods, 4.6875 MHz), then a dc level while MODE selects
+* channel A alone and returns. Each run simulates one segment of it, from
+* record time skip to skip + stop, so that the segments run side by side.
 .param ramp_start=200n  ramp_stop=6600n  ramp_peak=0.72
 .param sine_start=6600n sine_freq=4.6875meg sine_peak=0.70
 .param hold_start=9800n hold_level=0.2
-.param single_on=10000n single_off=11400n stop=12400n
+.param single_on=10000n single_off=11400n
+.param skip=0 stop=3500n
 
-bstim  stim  0  v = time < ramp_start ? -ramp_peak
-+               : time < ramp_stop ? ramp_peak*(2*(time-ramp_start)/(ramp_stop-ramp_start) - 1)
-+               : time < hold_start ? sine_peak*sin(2*pi*sine_freq*(time-sine_start))
+bstim  stim  0  v = time+skip < ramp_start ? -ramp_peak
++               : time+skip < ramp_stop ? ramp_peak*(2*(time+skip-ramp_start)/(ramp_stop-ramp_start) - 1)
++               : time+skip < hold_start ? sine_peak*sin(2*pi*sine_freq*(time+skip-sine_start))
 +               : hold_level
 bsrcp  srcp  0  v = 0.7 + v(stim)/2
 bsrcn  srcn  0  v = 0.7 - v(stim)/2
-vmode  mode_src 0  pwl(0 0 {single_on} 0 {single_on+0.1n} {vddd} {single_off} {vddd} {single_off+0.1n} 0)
+bmode  mode_src 0  v = (time+skip > single_on) && (time+skip < single_off) ? vddd : 0
 
 *------------------------------------------------------------------------------
 * Supply charge
@@ -39,15 +41,16 @@ rqref  qref  0  1e15
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Whole interleaved conversions of the ramp: 25 frames of 200 ns.
-.param power_from=1000n power_to=6000n
+* Whole interleaved conversions: 10 frames of 200 ns.
+.param power_from=1000n power_to=3000n
 * ngspice cuts trtol to 1 around XSPICE devices; the bridges' edges are
 * breakpoints already, so trtol is kept at 7 to halve the run time.
 .option interp xtrtol=7 reltol=1e-3
 .tran 1n {stop} uic
 .save v(stim) v(qdd) v(qref)
 
-* stimulus windows for the code check
+* record windows for the code check
+.meas tran window_skip       param='skip'
 .meas tran window_ramp_start param='ramp_start'
 .meas tran window_ramp_stop  param='ramp_stop'
 .meas tran window_ramp_count param='64'

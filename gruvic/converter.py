@@ -1,15 +1,18 @@
 #------------------------------------------------------------------------------
 # converter.py  Figures of the whole-converter benches
 #------------------------------------------------------------------------------
-"""Judges the codes of a converter run: ramp, sine and mode change.
+"""Judges the codes of a converter record: ramp, sine and mode change.
 
-Run after the deck, with the run's folder in SIGNOFF_DIR (or given as the
-argument). Prints one 'name = value' line a figure.
+The record may be split into segments run side by side; each run's log gives
+its offset in the record (window_skip). Run after the deck, with the run's
+folder in SIGNOFF_DIR, or with the segments' folders as arguments. Prints one
+'name = value' line a figure.
 """
 
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -38,14 +41,12 @@ def stimulus(path):
     return lambda times: np.interp(times, table[:, 0], table[:, 1])
 
 
-def mode_errors(found, traces, window, fit):
+def mode_errors(found, mode_edges, window, fit):
     """Faults of the mode change: codes of channel B while A converts alone,
     missing codes of A, B not back after the return, and wrong dc codes."""
-    mode = traces["d_mode"]
-    on, off = mode.edges()[:1], mode.edges(rising=False)[:1]
-    if not on or not off:
+    on, off = mode_edges
+    if on is None or off is None:
         raise codes.CodeError("MODE never went high and low again")
-    on, off = on[0], off[0]
 
     # Two clocks of synchroniser and up to one frame to B's boundary.
     settled = on + FRAME_S + 30e-9
@@ -62,32 +63,56 @@ def mode_errors(found, traces, window, fit):
     return errors
 
 
-def judge(folder):
+def segment(folder):
+    """Conversions of one run, in record time, with the input at each."""
     folder = Path(folder)
     window = windows((folder / "run.log").read_text(errors="replace"))
     traces = vcd.read(folder / "logic.vcd")
     source = stimulus(folder / "stimulus.txt")
+    skip = window.get("skip", 0.0)
     found = codes.conversions(traces)
+    volts = dict(zip(found, source([item.sample_time for item in found])))
+    shifted = [replace(item, sample_time=item.sample_time + skip) for item in found]
+    levels = {item.sample_time: volts[original] for item, original in zip(shifted, found)}
+    mode = traces["d_mode"]
+    rises, falls = mode.edges(), mode.edges(rising=False)
+    edges = (rises[0] + skip if rises else None, falls[0] + skip if falls else None)
+    return window, shifted, levels, edges
+
+
+def judge(*folders):
+    """Figures of one or more segments of the same record."""
+    if not folders:
+        raise codes.CodeError("no run to judge")
+    found, levels, window, edges = [], {}, {}, (None, None)
+    for folder in folders:
+        part_window, part, part_levels, part_edges = segment(folder)
+        window = window or part_window
+        found += part
+        levels |= part_levels
+        if part_edges[0] is not None:
+            edges = part_edges
+    found.sort(key=lambda item: item.sample_time)
     figures = {}
 
     ramp = codes.between(found, window["ramp_start"] + 20e-9, window["ramp_stop"])
     if len(ramp) < window.get("ramp_count", 0):
         raise codes.CodeError(f"{len(ramp)} ramp conversions, {window['ramp_count']:.0f} expected")
-    fit = codes.line_fit(ramp, source([item.sample_time for item in ramp]))
+    fit = codes.line_fit(ramp, [levels[item.sample_time] for item in ramp])
     figures["ramp_error_lsb"] = fit.worst_lsb
     figures["gain_error_pct"] = fit.gain_error_pct
     figures["full_scale_vpp"] = fit.full_scale_vpp
     worst = fit.worst_lsb
 
-    if "sine_start" in window:
-        sine = codes.between(found, window["sine_start"] + 20e-9, window["hold_start"])
+    sine = codes.between(found, window.get("sine_start", 0) + 20e-9, window.get("hold_start", 0))
+    if "sine_start" in window and (sine or window.get("sine_count", 0)):
         if len(sine) < window.get("sine_count", 0):
             raise codes.CodeError(f"{len(sine)} sine conversions, {window['sine_count']:.0f} expected")
         wave = codes.sine_fit([item.sample_time for item in sine], [item.value for item in sine], window["sine_freq"])
         figures["sine_error_lsb"] = wave.worst_lsb
         figures["sine_amplitude_lsb"] = wave.amplitude
         worst = max(worst, wave.worst_lsb)
-        figures["mode_errors"] = mode_errors(found, traces, window, fit)
+        figures["mode_errors"] = mode_errors(found, edges, window, fit)
 
     figures["code_error_lsb"] = worst
     figures["conversions"] = len(found)
@@ -96,12 +121,12 @@ def judge(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
+    folders = argv or [os.environ.get("SIGNOFF_DIR", "")]
+    if not all(folders):
         print("error: no run folder (SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        figures = judge(folder)
+        figures = judge(*folders)
     except (codes.CodeError, vcd.VcdError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

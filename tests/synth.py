@@ -50,14 +50,18 @@ class Run:
             time += 100e-9
             channel ^= 1
 
-    def write(self, folder):
-        self._vcd(folder / "logic.vcd")
-        times = np.arange(0, self.stop, 1e-9)
-        np.savetxt(folder / "stimulus.txt", np.column_stack([times, [self.source(t) for t in times]]))
-        (folder / "run.log").write_text("".join(f"window_{name} = {value:.6e}\n" for name, value in self.windows.items()))
+    def write(self, folder, skip=0.0, length=None):
+        """One run folder; a segment holds record times skip to skip + length."""
+        folder.mkdir(parents=True, exist_ok=True)
+        length = self.stop - skip if length is None else length
+        self._vcd(folder / "logic.vcd", skip, length)
+        times = np.arange(0, length, 1e-9)
+        np.savetxt(folder / "stimulus.txt", np.column_stack([times, [self.source(t + skip) for t in times]]))
+        lines = [f"window_{name} = {value:.6e}\n" for name, value in {"skip": skip, **self.windows}.items()]
+        (folder / "run.log").write_text("".join(lines))
         return folder
 
-    def _vcd(self, path):
+    def _vcd(self, path, skip, length):
         names = ["d_clk", "a19", "b19", "c12", "c11", "c10", "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "d_mode"]
         codes = {name: chr(33 + index) for index, name in enumerate(names)}
         changes = {}
@@ -66,6 +70,10 @@ class Run:
             changes.setdefault(round(time * 1e15), []).append(f"{level}{codes[name]}")
 
         for time, channel, code, chop, dither in self.events:
+            # A segment starts with a reset, so its first conversions are lost.
+            time -= skip
+            if not 200e-9 < time < length - 120e-9:
+                continue
             track = "b19" if channel else "a19"
             put(time - TRACK, track, 1)
             put(time, track, 0)
@@ -80,7 +88,8 @@ class Run:
             put(strobe, "c1", dither >> 1)
             put(strobe, "c0", dither & 1)
         for time, level in self.modes:
-            put(time, "d_mode", level)
+            if 0 < time - skip < length:
+                put(time - skip, "d_mode", level)
 
         lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {codes[name]} {name} $end" for name in names]
         lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{codes[name]}" for name in names] + ["$end"]
@@ -106,7 +115,7 @@ def converter_run(**options):
         return windows["hold_level"]
 
     single = options.pop("single", (10000e-9, 11400e-9))
-    run = Run(source, windows, 12400e-9)
+    run = Run(source, windows, 12700e-9)
     run.modes = [(single[0], 1), (single[1], 0)]
     run.convert(single=single, **options)
     return run

@@ -23,6 +23,25 @@ def test_ideal_converter_passes(tmp_path):
     assert result["conversions"] > 110
 
 
+def test_segments_give_the_figures_of_the_whole_record(tmp_path):
+    run = converter_run(gain=1.02)
+    whole = converter.judge(run.write(tmp_path / "whole"))
+    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in
+             (("ramp_low", 0, 3500e-9), ("ramp_high", 3200e-9, 3500e-9), ("sine", 6400e-9, 3500e-9), ("mode", 9600e-9, 3100e-9))]
+    split = converter.judge(*parts)
+    assert split["conversions"] <= whole["conversions"]
+    for name in ("code_error_lsb", "gain_error_pct", "full_scale_vpp", "sine_error_lsb", "mode_errors"):
+        assert split[name] == pytest.approx(whole[name], abs=1e-9), name
+
+
+def test_a_missing_segment_fails(tmp_path):
+    run = converter_run()
+    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in
+             (("ramp_low", 0, 3500e-9), ("sine", 6400e-9, 3500e-9), ("mode", 9600e-9, 3100e-9))]
+    with pytest.raises(codes.CodeError):
+        converter.judge(*parts)
+
+
 def test_attenuated_dac_gives_gain_and_clipping_level(tmp_path):
     # C_P/C_T of 4% makes every code step 4% smaller against the input.
     result = figures(tmp_path, gain=1.04)

@@ -1,0 +1,97 @@
+#------------------------------------------------------------------------------
+# record.py  Converter record run as parallel segments
+#------------------------------------------------------------------------------
+"""python3 -m gruvic.record DECK
+
+Runs the converter deck once for each segment of its record, side by side,
+through the corner's header and the cells' netlist that signoff gives
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in folders under $SIGNOFF_DIR. Then
+judges the whole record and prints its figures. Exits non-zero when any run
+fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import codes, converter, vcd
+
+# name, record time skipped, length simulated
+SEGMENTS = [("ramp_low", 0.0, 3500e-9), ("ramp_high", 3200e-9, 3500e-9),
+            ("sine", 6400e-9, 3500e-9), ("mode", 9600e-9, 3100e-9)]
+POWERED = ("ramp_low", "ramp_high")
+ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!")
+
+
+def deck_text(deck, root, header, netlist, skip, length):
+    """The deck with its includes made absolute, after the corner and cells."""
+    lines = Path(deck).read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if match:
+            line = f'.include "{(Path(deck).parent / match[1]).resolve()}"'
+        elif line.strip().lower() == ".end":
+            continue
+        body.append(line.replace("$ROOT", str(root)))
+    return "\n".join([f"* Gruvic converter record, from {skip * 1e9:.0f} ns for {length * 1e9:.0f} ns",
+                      f'.include "{header}"', f'.include "{netlist}"', *body,
+                      f".param skip={skip:.12g} stop={length:.12g}", ".end", ""])
+
+
+def run(deck, folder, root, header, netlist):
+    folder = Path(folder)
+    started = []
+    for name, skip, length in SEGMENTS:
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(deck_text(deck, root, header, netlist, skip, length))
+        log = open(place / "run.log", "w")
+        started.append((name, place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
+    failures = []
+    for name, place, log, process in started:
+        code = process.wait()
+        log.close()
+        text = (place / "run.log").read_text(errors="replace")
+        found = ERRORS.search(text)
+        if code or found:
+            failures.append(f"segment {name}: " + (found[0].strip() if found else f"ngspice exit code {code}"))
+    return failures
+
+
+def power(folder):
+    values = [float(value) for value in re.findall(r"(?m)^power_uw\s*=\s*(\S+)", (folder / "run.log").read_text())]
+    if len(values) != 1:
+        raise codes.CodeError(f"{folder.name}: no power_uw")
+    return values[0]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        deck = argv[0]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except (IndexError, KeyError) as error:
+        print(f"error: needs the deck and signoff's environment ({error})", file=sys.stderr)
+        return 2
+    failures = run(deck, folder, Path.cwd(), header, netlist)
+    if failures:
+        print("error: " + "; ".join(failures), file=sys.stderr)
+        return 1
+    try:
+        figures = converter.judge(*(folder / name for name, _, _ in SEGMENTS))
+        figures["power_uw"] = sum(power(folder / name) for name in POWERED) / len(POWERED)
+    except (codes.CodeError, vcd.VcdError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
