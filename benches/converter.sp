@@ -31,11 +31,12 @@ bmode  mode_src 0  v = (time+skip > single_on) && (time+skip < single_off) ? vdd
 *------------------------------------------------------------------------------
 * Each capacitor integrates its supply's current, so the average power comes
 * from the exact charge rather than from the stored time points.
+* 1 nF takes the 0.1 nC of a few microseconds to about 0.1 V.
 fqdd   0  qdd   vvdda  1
-cqdd   qdd   0  1
+cqdd   qdd   0  1n
 rqdd   qdd   0  1e15
 fqref  0  qref  vvref  1
-cqref  qref  0  1
+cqref  qref  0  1n
 rqref  qref  0  1e15
 
 *------------------------------------------------------------------------------
@@ -65,7 +66,7 @@ rqref  qref  0  1e15
 .meas tran qdd_to    find v(qdd)  at={power_to}
 .meas tran qref_from find v(qref) at={power_from}
 .meas tran qref_to   find v(qref) at={power_to}
-.meas tran power_uw  param='-1e6*(vdd*(qdd_to-qdd_from) + vref*(qref_to-qref_from))/(power_to-power_from)'
+.meas tran power_uw  param='-1e-3*(vdd*(qdd_to-qdd_from) + vref*(qref_to-qref_from))/(power_to-power_from)'
 
 .control
 set num_threads=1

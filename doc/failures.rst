@@ -65,3 +65,48 @@ its fix. Figures are from the schematic unless a line says otherwise.
    * - The channel resistor measured 57 ohm instead of about 50 ohm.
      - The rsil end resistance was left out of the hand estimate.
      - Length reduced to match 50 ohm in simulation.
+   * - The whole-converter record of 12.4 us did not finish in 60 minutes
+       on one core at typical.
+     - About 4 to 5 CPU minutes a simulated microsecond for two channels of
+       PSP devices, even with the settings above.
+     - The record is cut into four segments (two halves of the ramp, the
+       sine, the mode change), each started from reset, which run side by
+       side and are judged as one record.
+   * - At slow_cold the comparator bench's operating point did not converge,
+       and ngspice's transient fallback took about a minute a trial.
+     - The kit's rsil resistors (r3_cmc) keep gmin and source stepping from
+       converging; with ideal resistors in their place the operating point
+       took 4 s.
+     - Each trial starts from zero with uic, with the supplies ramped up in
+       0.5 ns.
+   * - After that change every comparator trial answered the same way.
+     - The sampler's boost capacitors charge from empty with a time constant
+       near 6 ns, and the bench held TRACK low for only 1.7 ns after
+       power-up, so the switches never closed.
+     - TRACK is held low for 40 ns after power-up. In the converter the first
+       conversion of each channel after reset is flagged invalid and the
+       first hold phase lasts over 100 ns.
+   * - The sampler bench's settling error read 1600 mV.
+     - ngspice's compose ... values 0.8 -0.8 reads the pair as one
+       expression, 0.8 - 0.8.
+     - Negative targets are written in parentheses.
+   * - The sampler's tracking time constant varied by 0.082 ns over the
+       swing at slow_cold and 0.063 ns at slow_hot, against 0.05 ns.
+     - Body effect and too little boost in the chopper.
+     - Chopper NMOS widened from 20 to 44 um and the boost capacitors
+       enlarged (sampler 300 to 600 fF, chopper 490 fF to 1.18 pF).
+   * - Each converter segment ran its transient twice, and the second run's
+       measures failed.
+     - The segment's skip and stop were appended as a second .param line,
+       and ngspice then ran the analysis again.
+     - The runner replaces the deck's own .param line for skip and stop.
+   * - The first converter segments ran without the control logic, and no
+       check noticed.
+     - The rig's $ROOT was filled in only in the top deck, so d_cosim could
+       not load the library and ngspice went on.
+     - The runner reads in every project include and fills in $ROOT
+       throughout, and a run whose log says a library failed to load fails.
+   * - Supply power read 0.01 uW.
+     - The charge integrators were 1 F, so a few microseconds of supply
+       current moved them by about 1e-10 V, below the solver's tolerance.
+     - The integrators are 1 nF.

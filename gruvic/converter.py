@@ -24,7 +24,12 @@ FRAME_S = 200e-9
 
 def windows(log_text):
     """The deck's stimulus windows, which it prints as window_NAME = seconds."""
-    found = {name: float(value) for name, value in re.findall(r"(?m)^window_(\w+)\s*=\s*(\S+)", log_text)}
+    found = {}
+    for name, value in re.findall(r"(?m)^window_(\w+)\s*=\s*(\S+)", log_text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise codes.CodeError(f"the run's window {name} reads {value!r}") from None
     if not found:
         raise codes.CodeError("the run's log gives no stimulus windows")
     return found

@@ -38,7 +38,17 @@ def main(argv=None):
     axes[0].plot(times * 1e6, ideal, lw=0.6, color="0.4", label="input, fitted gain")
     axes[0].set_ylabel("code, dither removed")
     axes[0].legend(fontsize=8, loc="lower right")
-    axes[1].plot(times * 1e6, values - ideal, ".", ms=4)
+    # The sine is judged against its own four-parameter fit, which takes up
+    # the tracking delay; the rest against the ramp's line.
+    residual = values - ideal
+    sine = [index for index, item in enumerate(found)
+            if window["sine_start"] + 20e-9 <= item.sample_time < window["hold_start"]]
+    if sine:
+        wave = codes.sine_fit(times[sine], values[sine], window["sine_freq"])
+        start = times[sine][0]
+        residual[sine] = values[sine] - (wave.offset + wave.amplitude * np.cos(
+            2 * np.pi * wave.frequency * (times[sine] - start) + wave.phase))
+    axes[1].plot(times * 1e6, residual, ".", ms=4)
     axes[1].axhline(1, color="r", lw=0.6)
     axes[1].axhline(-1, color="r", lw=0.6)
     axes[1].set_ylabel("error, LSB")

@@ -22,23 +22,37 @@ from . import codes, converter, vcd
 SEGMENTS = [("ramp_low", 0.0, 3500e-9), ("ramp_high", 3200e-9, 3500e-9),
             ("sine", 6400e-9, 3500e-9), ("mode", 9600e-9, 3100e-9)]
 POWERED = ("ramp_low", "ramp_high")
-ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!")
+ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|"
+                    r"cannot open shared library|failed to load|^\S+\s*=\s*failed\s*$")
+
+
+def inlined(path, root, seen=()):
+    """Lines of a project file with its own includes read in and $ROOT filled in."""
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if match:
+            lines += inlined(path.parent / match[1], root, (*seen, path))
+        elif line.strip().lower() != ".end":
+            lines.append(line.replace("$ROOT", str(root)))
+    return lines
 
 
 def deck_text(deck, root, header, netlist, skip, length):
-    """The deck with its includes made absolute, after the corner and cells."""
-    lines = Path(deck).read_text().split("\n")[1:]
-    body = []
-    for line in lines:
-        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
-        if match:
-            line = f'.include "{(Path(deck).parent / match[1]).resolve()}"'
-        elif line.strip().lower() == ".end":
-            continue
-        body.append(line.replace("$ROOT", str(root)))
+    """The deck after the corner and the cells, its project includes read in."""
+    body = inlined(deck, root)[1:]
+    # The segment's line replaces the deck's own, because ngspice ran the
+    # analysis a second time, with failed measures, when skip and stop were
+    # defined twice.
+    place = [index for index, line in enumerate(body) if re.match(r"(?i)\.param\s+skip=\S+\s+stop=\S+\s*$", line)]
+    if len(place) != 1:
+        raise codes.CodeError(f"{deck} needs exactly one line '.param skip=... stop=...'")
+    body[place[0]] = f".param skip={skip:.12g} stop={length:.12g}"
     return "\n".join([f"* Gruvic converter record, from {skip * 1e9:.0f} ns for {length * 1e9:.0f} ns",
-                      f'.include "{header}"', f'.include "{netlist}"', *body,
-                      f".param skip={skip:.12g} stop={length:.12g}", ".end", ""])
+                      f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
 def run(deck, folder, root, header, netlist):
@@ -78,7 +92,10 @@ def main(argv=None):
     except (IndexError, KeyError) as error:
         print(f"error: needs the deck and signoff's environment ({error})", file=sys.stderr)
         return 2
-    failures = run(deck, folder, Path.cwd(), header, netlist)
+    try:
+        failures = run(deck, folder, Path.cwd(), header, netlist)
+    except (codes.CodeError, OSError) as error:
+        failures = [str(error)]
     if failures:
         print("error: " + "; ".join(failures), file=sys.stderr)
         return 1

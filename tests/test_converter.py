@@ -121,3 +121,10 @@ def test_log_without_windows_fails(tmp_path):
     (tmp_path / "run.log").write_text("power_uw = 50\n")
     with pytest.raises(codes.CodeError):
         converter.judge(tmp_path)
+
+
+def test_failed_window_measure_fails(tmp_path):
+    converter_run().write(tmp_path)
+    (tmp_path / "run.log").write_text("window_ramp_start = 2e-07\nwindow_ramp_stop = failed\n")
+    with pytest.raises(codes.CodeError):
+        converter.judge(tmp_path)
