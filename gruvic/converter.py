@@ -124,20 +124,26 @@ def judge(*folders):
     return figures
 
 
+def emit(measure):
+    """Prints the figures that measure() returns, or the reason there are
+    none. Returns the exit code."""
+    try:
+        figures = measure()
+    except (codes.CodeError, vcd.VcdError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folders = argv or [os.environ.get("SIGNOFF_DIR", "")]
     if not all(folders):
         print("error: no run folder (SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        figures = judge(*folders)
-    except (codes.CodeError, vcd.VcdError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit(lambda: judge(*folders))
 
 
 if __name__ == "__main__":

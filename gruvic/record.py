@@ -16,7 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import codes, converter, vcd
+from . import codes, converter
 
 # name, record time skipped, length simulated
 SEGMENTS = [("ramp_low", 0.0, 3500e-9), ("ramp_high", 3200e-9, 3500e-9),
@@ -99,15 +99,13 @@ def main(argv=None):
     if failures:
         print("error: " + "; ".join(failures), file=sys.stderr)
         return 1
-    try:
+
+    def measure():
         figures = converter.judge(*(folder / name for name, _, _ in SEGMENTS))
         figures["power_uw"] = sum(power(folder / name) for name in POWERED) / len(POWERED)
-    except (codes.CodeError, vcd.VcdError, OSError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures
+
+    return converter.emit(measure)
 
 
 if __name__ == "__main__":
