@@ -42,13 +42,11 @@ rqref  qref  0  1e15
 *------------------------------------------------------------------------------
 * Analysis
 *------------------------------------------------------------------------------
-* Whole interleaved conversions: 10 frames of 200 ns.
-.param power_from=1000n power_to=3000n
 * ngspice cuts trtol to 1 around XSPICE devices; the bridges' edges are
 * breakpoints already, so trtol is kept at 7 to halve the run time.
 .option interp xtrtol=7 reltol=1e-3
 .tran 1n {stop} uic
-.save v(stim) v(qdd) v(qref)
+.save v(stim) v(qdd) v(qref) v(vdda_src) v(vref_src)
 
 * record windows for the code check
 .meas tran window_skip       param='skip'
@@ -61,17 +59,22 @@ rqref  qref  0  1e15
 .meas tran window_hold_start param='hold_start'
 .meas tran window_hold_level param='hold_level'
 
-* supply power
-.meas tran qdd_from  find v(qdd)  at={power_from}
-.meas tran qdd_to    find v(qdd)  at={power_to}
-.meas tran qref_from find v(qref) at={power_from}
-.meas tran qref_to   find v(qref) at={power_to}
-.meas tran power_uw  param='-1e-3*(vdd*(qdd_to-qdd_from) + vref*(qref_to-qref_from))/(power_to-power_from)'
-
 .control
 set num_threads=1
 run
 wrdata stimulus.txt v(stim)
 eprvcd d_clk a19 b19 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_mode > logic.vcd
+
+* supply power over 10 whole interleaved frames, 1 to 3 us
+* Done here, because .meas lines that read the charge made ngspice run the
+* whole transient a second time.
+meas tran supply_level    find v(vdda_src) at=1u
+meas tran reference_level find v(vref_src) at=1u
+meas tran qdd_from  find v(qdd)  at=1u
+meas tran qdd_to    find v(qdd)  at=3u
+meas tran qref_from find v(qref) at=1u
+meas tran qref_to   find v(qref) at=3u
+let power_uw = -1e-3*(supply_level*(qdd_to - qdd_from) + reference_level*(qref_to - qref_from))/2e-6
+echo "power_uw = $&power_uw"
 .endc
 .end

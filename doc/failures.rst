@@ -97,9 +97,12 @@ its fix. Figures are from the schematic unless a line says otherwise.
        enlarged (sampler 300 to 600 fF, chopper 490 fF to 1.18 pF).
    * - Each converter segment ran its transient twice, and the second run's
        measures failed.
-     - The segment's skip and stop were appended as a second .param line,
-       and ngspice then ran the analysis again.
-     - The runner replaces the deck's own .param line for skip and stop.
+     - .meas lines in the netlist that read the supply charge with find ... at
+       made ngspice run the whole transient again after the .control block.
+       Appending a second .param line for skip and stop was suspected first,
+       and replacing it did not help.
+     - The power is measured with meas commands inside the .control block,
+       after the run.
    * - The first converter segments ran without the control logic, and no
        check noticed.
      - The rig's $ROOT was filled in only in the top deck, so d_cosim could

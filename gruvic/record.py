@@ -44,9 +44,7 @@ def inlined(path, root, seen=()):
 def deck_text(deck, root, header, netlist, skip, length):
     """The deck after the corner and the cells, its project includes read in."""
     body = inlined(deck, root)[1:]
-    # The segment's line replaces the deck's own, because ngspice ran the
-    # analysis a second time, with failed measures, when skip and stop were
-    # defined twice.
+    # The segment's line replaces the deck's own, so that each is defined once.
     place = [index for index, line in enumerate(body) if re.match(r"(?i)\.param\s+skip=\S+\s+stop=\S+\s*$", line)]
     if len(place) != 1:
         raise codes.CodeError(f"{deck} needs exactly one line '.param skip=... stop=...'")
