@@ -19,7 +19,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 The table gives the figures of the specification's rows and of the project's own rows. Every figure comes from the schematic (no block is drawn yet) and names the run that made it. Rows not listed are not built yet and stand in `signoff/pending`.
 
-Specification rows are listed first, then the project's own rows. The comparator, sampler, DAC and 32-sample ramp figures come from the sign-off run of this revision at every corner (`signoff run signoff/gruvic.toml`, comparator with 30 mismatch samples a corner). The converter record figures come from `signoff sim signoff/gruvic.toml converter --corner typ`. All of them are from the schematic, with estimated wire loads.
+Specification rows are listed first, then the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run signoff/gruvic.toml` whole), with the comparator at 30 mismatch samples a corner. All of them are from the schematic, with estimated wire loads. The sign-off verdict of that run is SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Specification rows are listed first, then the project's own rows. The comparator
 | comparator.offset_mv, sigma of 30 samples | at most 6 mV | 3.58 | 3.93 | 4.65 | 3.88 | met on the schematic; extracted layout not drawn yet |
 | sampler.settle_error_mv | at most 3 mV | 0.0003 | 0.0002 | 0.0008 | 0.0037 | met |
 | converter.code_error_lsb, ramp and 4.69 MHz sine | at most 1 LSB | 0.75 | | | | met |
-| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 40 | | | | met |
+| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 40.3 | | | | met |
 | agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.58 | 0.50 | 0.78 | 0.57 | met |
 | agreement.model_diff_lsb | at most 1 LSB | | | | | open: the model is not built yet |
 | model.sndr_db, spur_dc, spur_sine, sndr_single_db | | | | | | open: the model is not built yet |
@@ -42,7 +42,7 @@ Further figures of the same runs: the converter's gain error is 3.4% at typ (1.5
 
 ![Codes of the converter record at typical, from the schematic](doc/plots/converter_codes.png)
 
-The plot shows the codes of the converter record at typ (schematic, `make converter`) with the dither taken out. The errors of the ramp and the dc level are against the ramp's fitted line, and those of the sine against its own four-parameter fit, which takes up the sampling path's tracking delay.
+The plot shows the codes of the converter record at typ (schematic, the converter bench at typ, which `make converter` runs) with the dither taken out. The errors of the ramp and the dc level are against the ramp's fitted line, and those of the sine against its own four-parameter fit, which takes up the sampling path's tracking delay.
 
 ### 1.1 Timing
 
@@ -90,16 +90,16 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 ## 4. Run time
 
-The sign-off run of this revision took 33 minutes of wall time on 8 cores (`signoff run -j 8`, a run whose converter bench failed early), and a clean CI run is recorded below. The CPU time of each bench, one core a run, is given in the table below, measured in that sign-off run.
+The CI run of this revision took 39 minutes of wall time on 8 cores (2323 s, of which 2230 s for the specification rows). The CPU time of each bench, one core a run, was measured in the same run and is given in the table below.
 
 | bench | runs | CPU time a run | CPU time in all |
 |---|---|---|---|
-| comparator | 120 (30 samples at 4 corners) | 76 s on average, 117 s at most | 153 min |
-| agreement | 4 | 12.5 min | 50 min |
-| converter | 1, as 4 segments side by side | about 10 min a segment | 40 min |
-| sampler | 4 | 108 s | 7 min |
-| cdac | 4 | 53 s | 4 min |
+| comparator | 120 (30 samples at 4 corners) | 94 s on average, 110 s at most | 187 min |
+| agreement | 4 | 12.8 min | 51 min |
+| converter | 1, as 4 segments side by side | 12.9 min a segment | 52 min |
+| sampler | 4 | 97 s | 6 min |
+| cdac | 4 | 45 s | 3 min |
 | logic | 1 | under 1 s | |
-| faults (cdac at 4 corners, logic) | 5 | | 4 min |
+| faults (cdac at 4 corners, logic) | 5 | | 3 min |
 
 On a machine with 2 cores the run would take about two and a half hours, over CI's time. The comparator bench is the largest share, because every trial simulates the sampler and the DAC in front of it from power-up.
