@@ -17,9 +17,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows and of the project's own rows. Every figure comes from the schematic (no block is drawn yet) and names the run that made it. Rows not listed are not built yet and stand in `signoff/pending`.
-
-Specification rows are listed first, then the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run signoff/gruvic.toml` whole), with the comparator at 30 mismatch samples a corner. All of them are from the schematic, with estimated wire loads. The sign-off verdict of that run is SIGNOFF OPEN: every failing item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run signoff/gruvic.toml` whole), with the comparator at 30 mismatch samples a corner. All of them are from the schematic, with estimated wire loads. The sign-off verdict of that run is SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
