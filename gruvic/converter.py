@@ -76,17 +76,17 @@ def segment(folder):
     source = stimulus(folder / "stimulus.txt")
     skip = window.get("skip", 0.0)
     found = codes.conversions(traces)
-    volts = dict(zip(found, source([item.sample_time for item in found])))
+    levels = dict(zip([item.sample_time + skip for item in found], source([item.sample_time for item in found])))
     shifted = [replace(item, sample_time=item.sample_time + skip) for item in found]
-    levels = {item.sample_time: volts[original] for item, original in zip(shifted, found)}
     mode = traces["d_mode"]
     rises, falls = mode.edges(), mode.edges(rising=False)
     edges = (rises[0] + skip if rises else None, falls[0] + skip if falls else None)
     return window, shifted, levels, edges
 
 
-def judge(*folders):
-    """Figures of one or more segments of the same record."""
+def record(folders):
+    """Segments joined into one record: windows, conversions in time order,
+    input at each sampling time, and the MODE edges."""
     if not folders:
         raise codes.CodeError("no run to judge")
     found, levels, window, edges = [], {}, {}, (None, None)
@@ -98,6 +98,12 @@ def judge(*folders):
         if part_edges[0] is not None:
             edges = part_edges
     found.sort(key=lambda item: item.sample_time)
+    return window, found, levels, edges
+
+
+def judge(*folders):
+    """Figures of one or more segments of the same record."""
+    window, found, levels, edges = record(folders)
     figures = {}
 
     ramp = codes.between(found, window["ramp_start"] + 20e-9, window["ramp_stop"])
@@ -109,8 +115,8 @@ def judge(*folders):
     figures["full_scale_vpp"] = fit.full_scale_vpp
     worst = fit.worst_lsb
 
-    sine = codes.between(found, window.get("sine_start", 0) + 20e-9, window.get("hold_start", 0))
-    if "sine_start" in window and (sine or window.get("sine_count", 0)):
+    if "sine_start" in window:
+        sine = codes.between(found, window["sine_start"] + 20e-9, window["hold_start"])
         if len(sine) < window.get("sine_count", 0):
             raise codes.CodeError(f"{len(sine)} sine conversions, {window['sine_count']:.0f} expected")
         wave = codes.sine_fit([item.sample_time for item in sine], [item.value for item in sine], window["sine_freq"])

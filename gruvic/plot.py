@@ -18,13 +18,7 @@ from . import codes, converter
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     *folders, target = argv
-    found, levels, window = [], {}, {}
-    for folder in folders:
-        part_window, part, part_levels, _ = converter.segment(folder)
-        window = window or part_window
-        found += part
-        levels |= part_levels
-    found.sort(key=lambda item: item.sample_time)
+    window, found, levels, _ = converter.record(folders)
     ramp = codes.between(found, window["ramp_start"] + 20e-9, window["ramp_stop"])
     fit = codes.line_fit(ramp, [levels[item.sample_time] for item in ramp])
 
