@@ -5,12 +5,13 @@ PYTHON  ?= python3
 NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 RTL     := rtl/gruvic_control.sv rtl/gruvic_sar.sv
 COSIM   := build/cosim/gruvic_cosim.so
 STAMP   := build/python.stamp
 
-.PHONY: all cosim lint test converter signoff logic-reset clean
+.PHONY: all cosim layout lint test converter crossed signoff logic-reset clean
 
 all: cosim
 
@@ -43,6 +44,20 @@ logic-reset: $(RTL) tb/gruvic_control_reset_tb.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset.vvp tb/gruvic_control_reset_tb.sv $(RTL)
 	vvp -n build/logic/reset.vvp
+
+#------------------------------------------------------------------------------
+# Drawn cells
+#------------------------------------------------------------------------------
+# The kit's PCell library writes a fixed temporary file, so the scripts run
+# one at a time.
+DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/gruvic_*.py)))
+GDS   := $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	flock build/gds/.pcells $(KLAYOUT_PYTHON) layout/$*.py $@
+
+layout: $(GDS)
 
 #------------------------------------------------------------------------------
 # Tests and runs
