@@ -66,11 +66,35 @@ test: $(STAMP) lint
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole converter at typical, with a plot of its codes.
-converter: $(STAMP) $(COSIM)
-	$(SIGNOFF) sim signoff/gruvic.toml converter --corner typ -j $(JOBS)
+# Rows are judged by signoff run; this job fails only when the run itself
+# gives no figures, because signoff sim exits non-zero for an unmet row.
+converter: $(STAMP) $(COSIM) layout
+	$(SIGNOFF) sim signoff/gruvic.toml converter --corner typ -j $(JOBS) > build/converter.log 2>&1; \
+	status=$$?; cat build/converter.log; \
+	grep -q '^converter typ: ' build/converter.log || { echo "converter run gave no figures (exit $$status)"; exit 1; }
 	$(PYTHON) -m gruvic.plot $(addprefix build/signoff/gruvic.sim.converter/spec/converter/typ/,ramp_low ramp_high sine mode) build/converter_codes.png
 
-signoff: $(STAMP) $(COSIM)
+# Each block's shortest bench at the crossed corners, outside CI. The logs
+# and value tables are kept in build/crossed; a corner without figures fails.
+CROSSED := ff_low_hot ff_cold_fast_rc fs_low_cold sf_low_cold fs_high_hot sf_high_hot ss_cold_fast_rc ff_hot_slow_rc
+CROSSED_BENCHES := sampler cdac comparator
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossed: $(STAMP) $(COSIM) layout
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do \
+	    $(SIGNOFF) sim signoff/crossed/gruvic_crossed.toml $$bench --samples 0 -j $(JOBS) \
+	        --corner $(subst $(space),$(comma),$(CROSSED)) > build/crossed/$$bench.log 2>&1; \
+	    cat build/crossed/$$bench.log; \
+	    cp build/signoff/gruvic_crossed.sim.$$bench/spec/values.csv build/crossed/$$bench.values.csv; \
+	done
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
+	    grep -q "^$$bench $$corner: " build/crossed/$$bench.log || { echo "no figures: $$bench at $$corner"; exit 1; }; \
+	done; done
+
+signoff: $(STAMP) $(COSIM) layout
 	$(SIGNOFF) run signoff/gruvic.toml -j $(JOBS)
 
 clean:

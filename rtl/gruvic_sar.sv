@@ -27,6 +27,7 @@ module gruvic_sar (
     logic       compare;
     logic       window;
     logic       primed;
+    logic       tracked;
     logic [1:0] dither_held;
     logic [2:0] bit_index;
 
@@ -70,21 +71,29 @@ module gruvic_sar (
             code        <= 8'd0;
             done        <= 1'b0;
             primed      <= 1'b0;
+            tracked     <= 1'b0;
             chop_used   <= 1'b0;
             dither_used <= 2'd0;
         end else begin
             window <= !idle && (next >= 10) && (next <= 17);
             dither <= (!idle && (next >= 10) && (next <= 17)) ? dither_held : 2'd0;
             done   <= 1'b0;
-            if (idle)
-                primed <= 1'b0;
+            // A channel marks nothing valid before it has completed one
+            // conversion that tracked. After reset, B starts in its
+            // comparison phase with nothing sampled.
+            if (idle) begin
+                primed  <= 1'b0;
+                tracked <= 1'b0;
+            end else if (track) begin
+                tracked <= 1'b1;
+            end
             if (!idle && compare) begin
                 code[bit_index] <= dec;
                 if (cycle == 17) begin
                     phigh       <= 7'd0;
                     nhigh       <= 7'd0;
                     done        <= primed;
-                    primed      <= 1'b1;
+                    primed      <= tracked;
                     chop_used   <= chop;
                     dither_used <= dither_held;
                 end else begin

@@ -27,6 +27,36 @@ module gruvic_control_reset_tb;
     integer unknown = 0;
     integer checks  = 0;
 
+    // valid codes before the channel's second sampling instant
+    // Sampling instants are counted from reset, and from the end of an idle
+    // stretch (TRACK low for more than a frame), so a channel's first
+    // conversion after reset or wake-up must never be marked valid.
+    integer early = 0;
+    integer samples_a = 0, samples_b = 0;
+    integer low_a = 0, low_b = 0;
+    logic   track_a_last = 1'b0, track_b_last = 1'b0;
+
+    always @(posedge clk) begin
+        if (rst_n !== 1'b1) begin
+            samples_a = 0;
+            samples_b = 0;
+        end else begin
+            low_a = track_a ? 0 : low_a + 1;
+            low_b = track_b ? 0 : low_b + 1;
+            if (low_a > 20) samples_a = 0;
+            if (low_b > 20) samples_b = 0;
+            if (track_a_last && !track_a) samples_a++;
+            if (track_b_last && !track_b) samples_b++;
+            if (code_valid === 1'b1 && ((code_channel === 1'b0 && samples_a < 2) ||
+                                        (code_channel === 1'b1 && samples_b < 2))) begin
+                $display("early valid code of channel %0d at %0t", code_channel, $time);
+                early++;
+            end
+        end
+        track_a_last = track_a;
+        track_b_last = track_b;
+    end
+
     task automatic check(input string when);
         integer count;
         count = 0;
@@ -68,6 +98,7 @@ module gruvic_control_reset_tb;
 
         $display("reset_checks = %0d", checks);
         $display("reset_unknown_bits = %0d", unknown);
+        $display("early_valid_codes = %0d", early);
         $finish;
     end
 
