@@ -199,6 +199,25 @@ if failed > 0
 end
 let cp_ratio = 100 * (64 / step[6] - 1)
 
+* binary weight error after the array's own gain
+* The gain is the sum of the seven steps over 127, so C_P drops out and only
+* the mismatch of the units is left.
+let gain = 0
+let k = 0
+while k < 7
+  let gain = gain + step[k]/127
+  let k = k + 1
+end
+let weight_error = 0
+let k = 0
+while k < 7
+  let error = abs(step[k] - gain*2^k)
+  if error > weight_error
+    let weight_error = error
+  end
+  let k = k + 1
+end
+
 let weight0 = step[0]
 let weight1 = step[1]
 let weight2 = step[2]
@@ -218,6 +237,7 @@ echo "weight6_lsb = $&weight6"
 echo "dither1_lsb = $&dither1"
 echo "dither0_lsb = $&dither0"
 echo "cp_ratio_pct = $&cp_ratio"
+echo "weight_error_lsb = $&weight_error"
 echo "settle_error_lsb = $&settle"
 echo "sequence_lsb = $&sequence"
 echo "vref_energy_pj = $&energy"

@@ -17,8 +17,10 @@ the smaller parasitic to the substrate.
 The half-unit is a 2 x 2 um cap_cmim of about 6.3 fF. Weight i (i = 0 to 6)
 is 2^i units, built as two equal halves (a and b) of 2^i half-units each. A
 dummy unit, one half-unit at VREF and one at VSSA, completes 128 units, or
-about 1.6 pF a side. Each half is one instance with m equal to its number of
-half-units, so the copies of one half share a single mismatch draw.
+about 1.6 pF a side. Every half-unit is its own cap_cmim instance, held in
+a doubling hierarchy of small subcircuits (gruvic_cdac_units1 to
+gruvic_cdac_units64), so each draws its own mismatch. Copies made with m
+would share one draw and give weight errors about eight times too large.
 
 The P side also carries two dither capacitors: a half-unit (1/2 LSB) and a
 1.4 x 1.4 um cap_cmim (1/4 LSB, 3.16 fF). The 1.4 um square is half of the
@@ -26,7 +28,9 @@ The P side also carries two dither capacitors: a half-unit (1/2 LSB) and a
 fixed copies of both with their bottom plates at VSSA, so both sides carry
 the same total capacitance.
 
-Every control input is buffered by two inverters on VDDA. The buffered
+The buffers and drivers of one weight form a slice (gruvic_cdac_slice),
+whose device widths are parameters of the instance. Every control input is
+buffered by two inverters on VDDA. The buffered
 control drives the a half of its own side and the complement drives the b
 half of the other side, each through an inverter between VREF and VSSA
 whose PMOS source and n-well sit at VREF. The driver gates swing to VDDA,
@@ -143,6 +147,20 @@ sequence_lsb            -21.82    -21.86     -21.86    -21.76
 vref_energy_pj          1.00      1.09       1.09      0.91
 ======================  ========  =========  ========  ========
 
+Under mismatch, ten samples at typ with every half-unit drawn on its own
+(``signoff sim signoff/gruvic.toml cdac --corner typ --samples 10``, schematic)
+give the weight sigmas and worst errors below. The worst binary weight error,
+taken after the array's own gain, is held to at most 0.25 LSB by the project
+row cdac_weight_error. The plan budgets 0.064 LSB rms for capacitor mismatch.
+
+======================  ==========  ====================
+Figure                  sigma       range of 10 samples
+======================  ==========  ====================
+weight0_lsb             0.0048      0.962 to 0.978
+weight6_lsb             0.019       62.02 to 62.09
+weight_error_lsb                    0.0068 to 0.025
+======================  ==========  ====================
+
 At typ the reference supplies 1.0 pJ per conversion, which is 10 uW for both
 channels at 10 MS/s aggregate. One run takes about 45 s of CPU time.
 
@@ -171,6 +189,8 @@ weight6_lsb
 dither1_lsb,          differential step of each dither capacitor, in LSB
 dither0_lsb
 cp_ratio_pct          100 x (64 / weight6_lsb - 1), which is C_P/C_T in percent
+weight_error_lsb      worst of abs(weight_i - g 2^i) over weights 0 to 6, with
+                      g the sum of the seven weights over 127
 settle_error_lsb      worst difference between 5 ns and 9.8 ns after any
                       control edge, in LSB
 sequence_lsb          net step of the conversion sequence, ideally -22.5 LSB,
