@@ -8,7 +8,7 @@
 *------------------------------------------------------------------------------
 * Stimulus
 *------------------------------------------------------------------------------
-.param ramp_start=200n ramp_stop=3400n ramp_peak=0.72 stop=3500n
+.param ramp_start=300n ramp_stop=3500n ramp_peak=0.72 stop=3600n
 
 bstim  stim  0  v = time < ramp_start ? -ramp_peak
 +               : time < ramp_stop ? ramp_peak*(2*(time-ramp_start)/(ramp_stop-ramp_start) - 1)

@@ -12,11 +12,11 @@
 * coherent sine (15 periods, 4.6875 MHz), then a dc level while MODE selects
 * channel A alone and returns. Each run simulates one segment of it, from
 * record time skip to skip + stop, so that the segments run side by side.
-.param ramp_start=200n  ramp_stop=6600n  ramp_peak=0.72
-.param sine_start=6600n sine_freq=4.6875meg sine_peak=0.70
-.param hold_start=9800n hold_level=0.2
-.param single_on=10000n single_off=11400n
-.param skip=0 stop=3500n
+.param ramp_start=300n  ramp_stop=6700n  ramp_peak=0.72
+.param sine_start=6700n sine_freq=4.6875meg sine_peak=0.70
+.param hold_start=9900n hold_level=0.2
+.param single_on=10100n single_off=11500n
+.param skip=0 stop=3600n
 
 bstim  stim  0  v = time+skip < ramp_start ? -ramp_peak
 +               : time+skip < ramp_stop ? ramp_peak*(2*(time+skip-ramp_start)/(ramp_stop-ramp_start) - 1)

@@ -115,3 +115,33 @@ is not built yet says so.
      - not built yet (signoff/pending). Partly covered now by the
        converter bench's 4.6875 MHz sine on transistors at typical
        (converter.sine_error_lsb) and the sampler bench's tau_spread_ns.
+   * - V3
+     - each half of a DAC weight was one cap_cmim instance with m=64 down to
+       m=1; m copies share one mismatch draw, so the 64-unit half got the
+       0.5% sigma of one unit and the weight-6 step error came out about
+       0.23 LSB sigma instead of about 0.03 LSB
+     - serious
+     - every half-unit its own instance in a doubling hierarchy of small
+       subcircuits; the buffers and drivers of a weight in one slice with
+       its widths as parameters
+     - cdac bench under mismatch, 10 samples at typ, project row
+       cdac_weight_error (at most 0.25 LSB); the planted DAC fault edits a
+       unit-group count of the new form
+   * - V5
+     - after reset, channel B's counter starts at cycle 10, so B runs one
+       comparison phase without tracking, which primed it, and its first
+       full conversion was marked valid against the documented rule
+     - moderate
+     - a channel is primed only by a finished conversion that tracked
+       since reset or wake-up
+     - Icarus reset test (logic.early_valid_codes, project row
+       logic_first_valid) and the planted fault
+       logic_untracked_prime.patch, which restores the old rule
+   * - V8
+     - on a clean clone ``make converter`` stopped with Error 1 after the
+       simulation, because ``signoff sim`` exits non-zero for the unmet
+       full_scale row, so the plot was never drawn
+     - moderate
+     - the main job prints the figures and draws the plot whatever a row
+       says, and fails only when the run gives no figures
+     - ``make converter`` on a clean clone with an empty HOME

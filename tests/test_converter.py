@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 import pytest
 
-from gruvic import codes, converter, vcd
+from gruvic import codes, converter, record, vcd
 
 from synth import converter_run
 
@@ -26,8 +26,7 @@ def test_ideal_converter_passes(tmp_path):
 def test_segments_give_the_figures_of_the_whole_record(tmp_path):
     run = converter_run(gain=1.02)
     whole = converter.judge(run.write(tmp_path / "whole"))
-    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in
-             (("ramp_low", 0, 3500e-9), ("ramp_high", 3200e-9, 3500e-9), ("sine", 6400e-9, 3500e-9), ("mode", 9600e-9, 3100e-9))]
+    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in record.SEGMENTS]
     split = converter.judge(*parts)
     assert split["conversions"] <= whole["conversions"]
     for name in ("code_error_lsb", "gain_error_pct", "full_scale_vpp", "sine_error_lsb", "mode_errors"):
@@ -36,8 +35,7 @@ def test_segments_give_the_figures_of_the_whole_record(tmp_path):
 
 def test_a_missing_segment_fails(tmp_path):
     run = converter_run()
-    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in
-             (("ramp_low", 0, 3500e-9), ("sine", 6400e-9, 3500e-9), ("mode", 9600e-9, 3100e-9))]
+    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in record.SEGMENTS if name != "ramp_high"]
     with pytest.raises(codes.CodeError):
         converter.judge(*parts)
 
