@@ -113,3 +113,9 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - The charge integrators were 1 F, so a few microseconds of supply
        current moved them by about 1e-10 V, below the solver's tolerance.
      - The integrators are 1 nF.
+   * - The 32-sample ramp gave 31 conversions once channel B's first
+       conversion after reset was no longer marked valid.
+     - The ramp window began 200 ns after power-up, where B's first
+       tracked conversion used to supply the first code.
+     - The ramp and every later part of the converter record start one
+       frame later, and the record's segments overlap by 400 ns.
