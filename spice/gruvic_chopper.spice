@@ -9,8 +9,9 @@
 .subckt gruvic_chopper_switch in out on off late vdda vssa
 
 * main NMOS
-* 44 um gives about 30 ohm at slow_hot. Its drain is not on the top plate.
-xmain   out   gate   in     vssa  sg13_lv_nmos w=44u   l=0.13u  as=14.96p ad=14.96p ps=88.68u pd=88.68u
+* 44 um in eight fingers, as drawn, gives about 29 ohm at slow_hot. One
+* 44 um finger would model 16% stronger than the drawn device.
+xmain   out   gate   in     vssa  sg13_lv_nmos w=44u   l=0.13u  ng=8  as=10.01p ad=8.36p ps=58.64u pd=47.04u
 
 * PMOS
 * Kept small. It only trims the NMOS body effect near the top of the swing.
@@ -38,11 +39,6 @@ xmrelease pull  on    vdda  vdda               sg13_lv_pmos w=0.5u  l=0.13u  as=
 * The chopper opens 10 ns after the sampling instant, so 2 um is enough.
 xmcascode gate  vdda  discharge  vssa          sg13_lv_nmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmoff     discharge  off  vssa  vssa           sg13_lv_nmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-* wire loads
-* gate route and the n-well of both PMOS on the boosted node
-cgate     gate        vssa  2f
-cwell     boost_top   vssa  4f
 
 .ends gruvic_chopper_switch
 
@@ -77,12 +73,6 @@ xmp_late1   late_mid stage2 vdda  vdda  sg13_lv_pmos w=1u    l=0.13u  as=0.34p a
 xmp_late2   late    stage4  late_mid vdda sg13_lv_pmos w=1u  l=0.13u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn_late1   late    stage2  vssa  vssa  sg13_lv_nmos w=0.25u l=0.13u  as=0.085p ad=0.085p ps=1.18u pd=1.18u
 xmn_late2   late    stage4  vssa  vssa  sg13_lv_nmos w=0.25u l=0.13u  as=0.085p ad=0.085p ps=1.18u pd=1.18u
-
-* wire loads
-* each of on, off and late runs about 60 um to both switches of the pair
-con       on    vssa  6f
-coff      off   vssa  6f
-clate     late  vssa  6f
 
 .ends gruvic_chopper_phase
 
@@ -123,10 +113,5 @@ xswitch_nn  inn  outn  on_straight  off_straight  late_straight  vdda  vssa  gru
 * crossed pair
 xswitch_pn  inp  outn  on_crossed   off_crossed   late_crossed   vdda  vssa  gruvic_chopper_switch
 xswitch_np  inn  outp  on_crossed   off_crossed   late_crossed   vdda  vssa  gruvic_chopper_switch
-
-* wire loads
-* crossed routing between the pairs, about 80 um of wide metal a side
-cwire_p   outp  vssa  8f
-cwire_n   outn  vssa  8f
 
 .ends gruvic_chopper
