@@ -119,3 +119,22 @@ its fix. Figures are from the schematic unless a line says otherwise.
        tracked conversion used to supply the first code.
      - The ramp and every later part of the converter record start one
        frame later, and the record's segments overlap by 400 ns.
+   * - The extracted chopper tracked 25 to 40% slower than its schematic.
+     - The schematic's main NMOS was one 44 um finger, while eight fingers
+       of 5.5 um were drawn, and the model makes narrow fingers weaker
+       (24.9 against 19.5 ohm at slow_cold).
+     - The schematic states ng=8 with the drawn junction areas. The rest of
+       the gap (51.6 against 58.8 ps at slow_cold) is the wiring.
+   * - The chopper bench found no operating point at slow_cold once the
+       wire-load capacitors were gone from the chopper's schematic.
+     - The boosted gate nodes have no dc path.
+     - VDDA ramps from zero in 10 ns and the transient starts with uic.
+   * - The first failed chopper bench run printed zeros as figures.
+     - The lag arithmetic ran on no data.
+     - A guard sets every figure to 1e6 when the lags are lost.
+   * - The first chopper layout had DRC errors M1.d and V2.a.
+     - Short 0.25 um NMOS strips with a single via fell under the minimum
+       Metal1 area, and two stubs of one net put overlapping Via2 cuts on
+       one track.
+     - Metal1 is padded at single vias, and a stub next to one of its own
+       net joins that via on Metal2.
