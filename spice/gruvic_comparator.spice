@@ -11,20 +11,41 @@ xmpc2  clkd  clkb  vdda vdda  sg13_lv_pmos w=2.5u  l=0.13u  as=0.85p ad=0.85p ps
 xmnc2  clkd  clkb  vssa vssa  sg13_lv_nmos w=1.2u  l=0.13u  as=0.41p ad=0.41p ps=3.08u  pd=3.08u
 
 * tail switch
-* Holds the tail below 0.5 V at the start of evaluation, slow_cold.
-xmtail tail  clkd  vssa vssa  sg13_lv_nmos w=6.0u  l=0.13u  as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Holds the tail below 0.5 V at the start of evaluation, slow_cold. Two
+* fingers with the drain between them, so the tail node sits on the centre line.
+xmtail  tail  clkd  vssa  vssa  sg13_lv_nmos w=6.0u  l=0.13u  ng=2  as=2.04p ad=1.02p ps=13.36u pd=6.68u
 
-* input pair
-* 12/0.25 gives 3.2 mV offset sigma and keeps overdrive at slow_cold.
-xmin1  fp    inp   tail vssa  sg13_lv_nmos w=12u   l=0.25u  as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmin2  fn    inn   tail vssa  sg13_lv_nmos w=12u   l=0.25u  as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* input pair, four units a side
+* 4 x 3/0.25 gives 3.2 mV offset sigma and keeps overdrive at slow_cold.
+* Each unit is its own instance, so each draws its own mismatch.
+xmin1a  fp    inp   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin1b  fp    inp   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin1c  fp    inp   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin1d  fp    inp   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin2a  fn    inn   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin2b  fn    inn   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin2c  fn    inn   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+xmin2d  fn    inn   tail  vssa  sg13_lv_nmos w=3.0u  l=0.25u  as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 
-* cross-coupled latch
-* 8/0.2 is the 1.6 um2 area floor at the shortest length that keeps regeneration fast.
-xmln1  san   sap   fp   vssa  sg13_lv_nmos w=8.0u  l=0.2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmln2  sap   san   fn   vssa  sg13_lv_nmos w=8.0u  l=0.2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmlp1  san   sap   vdda vdda  sg13_lv_pmos w=8.0u  l=0.2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmlp2  sap   san   vdda vdda  sg13_lv_pmos w=8.0u  l=0.2u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cross-coupled latch, four units a device
+* 4 x 2/0.2 is the 1.6 um2 area floor at the shortest length that keeps
+* regeneration fast.
+xmln1a  san   sap   fp    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln1b  san   sap   fp    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln1c  san   sap   fp    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln1d  san   sap   fp    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln2a  sap   san   fn    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln2b  sap   san   fn    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln2c  sap   san   fn    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmln2d  sap   san   fn    vssa  sg13_lv_nmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp1a  san   sap   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp1b  san   sap   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp1c  san   sap   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp1d  san   sap   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp2a  sap   san   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp2b  sap   san   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp2c  sap   san   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmlp2d  sap   san   vdda  vdda  sg13_lv_pmos w=2.0u  l=0.2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * reset switches
 * Narrow to save energy, since they have the whole 5 ns low phase.
@@ -50,15 +71,5 @@ xmps3  nsn   setn  vdda vdda  sg13_lv_pmos w=2.0u  l=0.13u  as=0.68p ad=0.68p ps
 xmps4  outp  outn  nsn  vdda  sg13_lv_pmos w=2.0u  l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmns3  outp  setn  vssa vssa  sg13_lv_nmos w=1.0u  l=0.13u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmns4  outp  outn  vssa vssa  sg13_lv_nmos w=1.0u  l=0.13u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-
-* wire loads
-* StrongARM outputs: short runs to the output inverters, about 3 fF each.
-cwsap  sap   vssa 3f
-cwsan  san   vssa 3f
-* Latch outputs: the route to the control logic, about 10 fF each.
-cwoutp outp  vssa 10f
-cwoutn outn  vssa 10f
-* Clock line from the buffer to the tail and reset gates, about 4 fF.
-cwclk  clkd  vssa 4f
 
 .ends gruvic_comparator
