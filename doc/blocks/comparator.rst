@@ -47,33 +47,35 @@ vssa      supply     ground
 3. Devices
 ==========
 
-Every device is a kit sg13_lv MOS. Their sizes are given in the following
-table.
+Every device is a kit sg13_lv MOS. The input pair and both latch pairs are
+split into four units a device, each its own instance, so that every unit
+draws its own mismatch and the layout can interleave them. Their sizes are
+given in the following table.
 
-=================  ==========  =========  ==================================
-device             type        W/L, um    reason
-=================  ==========  =========  ==================================
-input pair         nmos        12/0.25    3.2 mV offset sigma, overdrive at
-                                          slow_cold
-tail switch        nmos        6/0.13     tail below 0.5 V at the start of
-                                          evaluation
-latch              nmos, pmos  8/0.2      1.6 um2 each for offset, shortest
-                                          length for speed
-reset, outputs     pmos        1/0.13     the whole 5 ns low phase to
-                                          recharge
-reset, pair        pmos        0.5/0.13   as above
-clock buffer       inverters   1/0.5,     edge of about 100 ps into the
-                               2.5/1.2    tail and reset gates
-output inverters   inverters   1/0.5      equal light load on both
-                                          regeneration nodes
-NOR latch          pmos, nmos  2/0.13,    rise of about 150 ps into the
-                               1/0.13     output wire
-=================  ==========  =========  ==================================
+=================  ==========  =============  ==============================
+device             type        W/L, um        reason
+=================  ==========  =============  ==============================
+input pair         nmos        4 x 3/0.25     3.2 mV offset sigma, overdrive
+                                              at slow_cold
+tail switch        nmos        6/0.13, 2      tail below 0.5 V at the start
+                               fingers        of evaluation, drain on the
+                                              centre line
+latch              nmos, pmos  4 x 2/0.2      1.6 um2 a unit pair for offset,
+                                              shortest length for speed
+reset, outputs     pmos        1/0.13         the whole 5 ns low phase to
+                                              recharge
+reset, pair        pmos        0.5/0.13       as above
+clock buffer       inverters   1/0.5,         edge of about 100 ps into the
+                               2.5/1.2        tail and reset gates
+output inverters   inverters   1/0.5          equal light load on both
+                                              regeneration nodes
+NOR latch          pmos, nmos  2/0.13,        rise of about 150 ps into the
+                               1/0.13         output wire
+=================  ==========  =============  ==============================
 
-Wire loads are estimates and are placed as capacitors in the cell: 3 fF on
-each StrongARM output, 10 fF on each latch output for the route to the control
-logic, and 4 fF on the buffered clock line. They are removed once the cell is
-drawn and extracted.
+The cell carries no estimated wire load. Its wiring comes from the extracted
+layout, and the route from OUTP and OUTN to the control logic belongs to the
+level above (10 fF a side in the testbenches).
 
 4. Input Pair Operating Point
 =============================
@@ -81,7 +83,8 @@ drawn and extracted.
 The pair was sized from its DC operating point at the start of evaluation at
 slow_cold (ss, 1.08 V, -40 C), with both gates at the 0.7 V common mode, the
 drains held at VDDA and the tail switch on. The values below come from an
-operating-point run of the schematic devices at that corner.
+operating-point run of the schematic devices at that corner, with the pair
+as one 12/0.25 device a side.
 
 ======================  =============
 quantity                value
@@ -94,73 +97,144 @@ Vt                      0.404 V
 tail node               0.101 V
 ======================  =============
 
-5. Testbench
+5. Layout
+=========
+
+The cell is drawn by ``layout/gruvic_comparator.py`` in five rows of
+devices, from the top: the PMOS latch with the reset switches, the NMOS
+latch, the input pair, the tail switch with the NMOS of the clock buffer,
+output inverters and NOR latch, and the PMOS of those gates. Each pair of
+matched devices is a row of eight units in the order A B B A B A A B
+between two dummies, with the right half mirrored. Both devices of a pair
+thus share one centroid, and the right half of the cell is the mirror image
+of the left half with the two sides of the comparator exchanged. The NMOS
+latch row has its gates below it, so that its drains meet the PMOS latch's
+drains column by column in the channel between them.
+
+Sources and drains leave a row on Metal1, gates leave it on the other side,
+and Metal2 tracks between the rows collect them. A differential pair of nets
+(``sap``/``san``, ``fp``/``fn``, ``inp``/``inn``, ``outp``/``outn`` and the
+one-sided ``setp``/``setn`` and ``nsp``/``nsn``) takes two tracks, with P on
+the upper one in the left half and on the lower one in the right half. Metal3
+spines at both sides join the channels, and ties between ground shields at
+the bottom of the cell join the two halves of each net. Every single net
+(clocks, tail, supplies) runs over the whole width, so it couples to both
+sides alike. The clock reaches the two-finger tail switch on the centre
+line, and the tail node goes down a Metal3 spine on that line. Substrate taps
+close every NMOS row and run along the top and bottom edges, and well taps
+close both PMOS rows.
+
+The area is 3222 um2 (``gruvic_comparator.area_um2``). The configuration
+``signoff/gruvic_comparator.toml`` checks DRC, LVS and the cell's own row, a
+decision at 3 mV either side of zero with 1.6 pF of cap_cmim on each input
+and the logic's register input on each output. Its planted fault gives the
+last unit of the negative input device a gate on INP, which LVS must catch.
+
+.. image:: ../plots/gruvic_comparator_layout.png
+
+A first drawing put the tracks of each net at one height across the whole
+width. The clock tracks then sat beside one side of a pair only, and the
+extracted cell had a nominal offset of -14.2 mV at typ. The mirrored tracks
+above bring it to 0.66 mV.
+
+6. Testbench
 ============
 
 The testbench ``benches/comparator.sp`` drives the inputs as in the channel:
 a differential source around 0.7 V, 25 ohm a side, an rsil of 50 ohm, the
 sampler, and the DAC with every control low. Each output is loaded by an
-inverter of standard-cell size on the logic supply. CLK and TRACK come from
-PWL sources with 100 ps edges behind a resistor. The sampler and the DAC
-have a supply of their own, so that the energy figure is the comparator's.
+inverter of standard-cell size on the logic supply and 10 fF of route. The
+sampler and the DAC have a supply of their own, so that the energy figure is
+the comparator's.
 
-Every trial is one transient started from zero with uic. The supplies ramp
-up in 0.5 ns and TRACK stays low for 40 ns, because the sampler's boost
-capacitors charge from empty with a time constant near 6 ns. A comparison
-with 100 mV of the opposite sign then presets the SR latch while the sampler
-tracks. The input steps to the trial value, the sampler tracks it for 4 ns
-and holds it 1 ns before CLK rises for a 5 ns evaluation. The operating point
-was given up because the rsil resistors keep it from converging at
-slow_cold, and its transient fallback cost about a minute a trial.
+Everything happens in one transient started from zero with uic, in fourteen
+10 ns cycles after 20 ns of power-up, while the boost capacitors of the
+sampler charge. In each cycle the source takes its new level, the sampler
+tracks it from 0.2 to 3.9 ns, and CLK is high from 5 to 10 ns. The operating
+point is not used, because the rsil resistors keep it from converging at
+slow_cold.
 
-The offset is found by ten steps of bisection over +/-40 mV, which resolves
-0.08 mV, read from the StrongARM outputs at the end of the evaluation window.
-A trial whose outputs are less than half the supply apart, or an offset at
-the edge of the search range, makes the testbench print
-``offset_mv = unresolved``, which fails the row.
+The first ten cycles are a successive approximation of the offset over
++/-40 mV in 1024 steps of 0.078 mV. Bit k is tried in cycle 9-k, and a
+switch samples the StrongARM's answer onto a capacitor of its own at the end
+of that cycle's evaluation window. The bits set the source level of the
+following cycles through a behavioural source in the testbench. The register
+is analog, because any XSPICE device in the deck forces ngspice's trtol to 1
+and costs many more time steps. After the run every search step must show
+``sap`` and ``san`` at least half a supply apart 5 ns after its clock edge,
+every bit must lie within 0.1 of a rail, and the code must not sit at either
+end of the range. Otherwise the testbench prints ``offset_mv = unresolved``,
+which fails the row.
 
-Two decision trials follow, at 3 mV above and 3 mV below that offset, each
-with the latch preset to the opposite answer. Their waveforms are written to
-``trial_pos.txt`` and ``trial_neg.txt``, and ``gruvic.decision`` times each
-from CLK crossing half the supply at the pin to the later of two events: the
-StrongARM outputs separating by half the supply, or OUTP crossing half the
-supply towards the expected answer. A trial that does not resolve within the
-5 ns evaluation, or resolves to the wrong answer, prints
+The last four cycles are the decision trials. A comparison at -100 mV presets
+the SR latch, the input is placed 3 mV above the found offset, a comparison
+at +100 mV presets the latch the other way, and the input is placed 3 mV
+below the offset. ``gruvic.decision`` reads ``trials.txt`` and times each
+trial from CLK crossing half the supply at the pin to the later of two
+events: the StrongARM outputs separating by half the supply, or OUTP
+crossing half the supply towards the expected answer. A marker source in the
+testbench names the cycle of each trial. A trial that does not resolve within
+the 5 ns evaluation, or resolves to the wrong answer, prints
 ``decision_ns = unresolved``, never a time. The worst of the two is printed.
 
 The energy per comparison is the VDDA charge over one whole clock period,
-from just before CLK rises to the same point of the next cycle, times VDDA. It
-is the mean of the two decision trials, both of which flip the SR latch, so it
-is a little above the mean over random input.
+from just before CLK rises to the same point of the next cycle, times VDDA,
+averaged over the two trials. Both trials flip the SR latch, so it is a
+little above the mean over random input.
 
-One run of the testbench takes about 100 s of CPU time at slow_cold.
+The one-transient search was checked against the earlier testbench, which
+bisected the offset with ten separate transients, on the schematic with the
+pair as one device a side and four mismatch samples at typ and slow_cold.
+The two agree within one search step at typ. At slow_cold the new offsets
+lie 0.31 to 0.39 mV closer to zero, for both signs. The earlier testbench
+preceded every bisection step with a 100 mV comparison of the opposite sign
+and tracked for 4 ns after it, which is the likely cause, but this was not
+run down.
 
-6. Results
+============  ========  =====================  =====================
+corner        sample    offset, mV (old, new)  decision, ns (old, new)
+============  ========  =====================  =====================
+typ           1         2.852, 2.773           0.543, 0.550
+typ           2         -2.461, -2.383         0.557, 0.563
+typ           3         7.227, 7.148           0.564, 0.572
+typ           4         -0.586, -0.508         0.559, 0.566
+slow_cold     1         3.477, 3.086           0.895, 0.964
+slow_cold     2         -3.320, -3.008         0.934, 0.981
+slow_cold     3         8.164, 7.773           0.923, 0.995
+slow_cold     4         -3.945, -3.555         0.938, 0.985
+============  ========  =====================  =====================
+
+7. Results
 ==========
 
-The figures below come from the schematic in an earlier form of the
-testbench, in which a cap_cmim of 1.6 pF a side stood for the sampler and DAC,
-with 30 mismatch samples at each corner. The figures of the present testbench
-at every corner are in the project's README.
+The figures below come from ``signoff sim signoff/gruvic.toml comparator``
+on the extracted cell (Magic, capacitance only) with its 30 mismatch samples
+at slow_cold, and from the nominal devices at typ. The specification's limits
+are 3 ns for the decision time and 6 mV for the offset sigma, at every
+corner.
 
-=====================================  ===========  ===========  ===========
-figure                                 typ          slow_cold    fast_hot
-=====================================  ===========  ===========  ===========
-decision time, worst of 30, ns         0.566        0.936        0.430
-offset sigma, mV                       3.56         3.63         3.80
-offset range of 30 samples, mV         -6.8 to 8.5  -7.6 to 8.5  -7.2 to 8.6
-energy per comparison, pJ              0.31         0.22         0.46
-=====================================  ===========  ===========  ===========
+The figures are given in the following table.
 
-The specification's limits are 3 ns for the decision time and 6 mV for the
-offset sigma, at every corner. The slow_hot corner has not been run. The
-energy at fast_hot is about 0.08 pJ more than the supply scaling explains.
-This has not been analysed, and leakage at 125 C is the likely cause.
+==========================  ==================  =====================
+figure                      slow_cold, 30       typ, nominal
+                            samples             devices
+==========================  ==================  =====================
+decision time, worst, ns    2.50                1.34
+offset sigma, mV            3.59                (offset 0.66 mV)
+offset range, mV            -6.9 to 8.1
+energy a comparison, pJ     0.46                0.61
+==========================  ==================  =====================
 
-The energy at typ is 0.31 pJ, above the 0.25 pJ that the power plan allots.
-A run of the schematic at typ with the clock buffer and the output logic on
-supplies of their own splits it as follows: about 0.21 pJ in the StrongARM
-core, 0.05 pJ in the clock buffer and 0.05 pJ in the output inverters and NOR
-latch. The core energy goes mostly into recharging the drains of the 12/0.25
-pair and the 1.6 um2 latch devices, whose sizes the offset budget fixes, and
-it barely moved when the latch was made longer and narrower.
+The extracted cell is slower and draws more energy than the schematic
+(0.55 ns and 0.31 pJ at typ, 0.95 ns and 0.22 pJ at slow_cold), because the
+Metal2 tracks and Metal3 spines add about 25 fF to each StrongARM output.
+The cell's own row, a decision at 3 mV either side of zero with the nominal
+devices, gives 1.34 ns at typ, 2.32 ns at slow_cold and 0.99 ns at fast_hot
+on the extracted cell.
+
+A run of the testbench takes about 35 s of CPU time at typ and 31 s at
+slow_cold on the extracted cell (15.4 CPU minutes for the 30 samples), and
+22 s at typ on the schematic.
+
+The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` have not been
+run on this cell.
