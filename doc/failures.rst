@@ -138,3 +138,23 @@ its fix. Figures are from the schematic unless a line says otherwise.
        one track.
      - Metal1 is padded at single vias, and a stub next to one of its own
        net joins that via on Metal2.
+   * - The first comparator layout had a nominal offset of -14.2 mV at typ,
+       extracted.
+     - Each net ran on one track across the whole cell, so the clock and
+       supply tracks sat beside one side of each pair only.
+     - Mirrored tracks, the pairs in the order A B B A B A A B, and ties
+       between the ground shields. The nominal offset is then 0.66 mV.
+   * - The first comparator layout had DRC errors pSD.b, M2.d, M3.d and
+       M1.b.
+     - pSD spacing between PMOS, short tracks under the minimum metal
+       area, and Metal1 notches at the dummy gate ties.
+     - One pSD region a PMOS row, minimum track lengths, and solid tie pads.
+   * - The comparator bench with an XSPICE search register cost 36 to 42 s
+       a run.
+     - Any XSPICE device makes ngspice force trtol to 1, and
+       ``.option trtol=7`` does not override it.
+     - The bench's search register is analog, a switch and a capacitor a
+       bit.
+   * - The first one-transient comparator bench failed its measures.
+     - v(vdda) was not saved.
+     - The probe was added, and every measure is guarded.
