@@ -4,6 +4,13 @@ gruvic comparator: offset, decision time and energy in one transient
 *------------------------------------------------------------------------------
 .include ../spice/gruvic_comparator.spice
 
+*------------------------------------------------------------------------------
+* comparator
+*------------------------------------------------------------------------------
+* The comparator comes first, so that its mismatch draws stay the same
+* whatever else the testbench holds.
+xdut   topp topn clk outp outn vdda vssa gruvic_comparator
+
 .param vdd=1.2
 .param vcm=0.7
 .param vddd=1.2
@@ -144,9 +151,8 @@ vclk   clks vssa pulse(0 {vdd} {t0+5n} {edge} {edge} 4.9n {period} 14)
 rclk   clks clk 1k
 
 *------------------------------------------------------------------------------
-* comparator and its load
+* comparator load
 *------------------------------------------------------------------------------
-xdut   topp topn clk outp outn vdda vssa gruvic_comparator
 
 * register inputs of the control logic, with the route to them
 * They sit on the logic supply, to keep their current out of energy_pj.

@@ -100,42 +100,76 @@ tail node               0.101 V
 5. Layout
 =========
 
-The cell is drawn by ``layout/gruvic_comparator.py`` in five rows of
-devices, from the top: the PMOS latch with the reset switches, the NMOS
-latch, the input pair, the tail switch with the NMOS of the clock buffer,
-output inverters and NOR latch, and the PMOS of those gates. Each pair of
-matched devices is a row of eight units in the order A B B A B A A B
-between two dummies, with the right half mirrored. Both devices of a pair
-thus share one centroid, and the right half of the cell is the mirror image
-of the left half with the two sides of the comparator exchanged. The NMOS
-latch row has its gates below it, so that its drains meet the PMOS latch's
-drains column by column in the channel between them.
+The cell is drawn by ``layout/gruvic_comparator.py`` as columns, each a PMOS
+above an NMOS with one poly gate running between them. The gate contact sits
+in the gap between the two devices, beside the drain strip, so the Metal1
+strip that joins the two drains passes the contact in the same column. The
+left half is drawn once, and the right half is its mirror image about the
+centre line with the two sides of the comparator exchanged.
 
-Sources and drains leave a row on Metal1, gates leave it on the other side,
-and Metal2 tracks between the rows collect them. A differential pair of nets
-(``sap``/``san``, ``fp``/``fn``, ``inp``/``inn``, ``outp``/``outn`` and the
-one-sided ``setp``/``setn`` and ``nsp``/``nsn``) takes two tracks, with P on
-the upper one in the left half and on the lower one in the right half. Metal3
-spines at both sides join the channels, and ties between ground shields at
-the bottom of the cell join the two halves of each net. Every single net
-(clocks, tail, supplies) runs over the whole width, so it couples to both
-sides alike. The clock reaches the two-finger tail switch on the centre
-line, and the tail node goes down a Metal3 spine on that line. Substrate taps
-close every NMOS row and run along the top and bottom edges, and well taps
-close both PMOS rows.
+The core holds three rows. The PMOS latch sits above the NMOS latch, and
+the input pair sits below the NMOS latch, each input unit mirrored so that
+its drain strip lies under the source strip of the latch NMOS in the same
+column. One strip thus joins a latch column to its input unit. The columns
+of each matched group are in the order A B B A | B A A B between two
+dummies, so the input pair and both latch pairs share one centroid a side.
+Further out on each half are a tap column (a well tap in the PMOS row and a
+substrate tap down the NMOS rows), the output inverter and the two reset
+switches.
 
-The area is 3222 um2 (``gruvic_comparator.area_um2``). The configuration
+Each pair of differential nets (``sap``/``san``, ``fp``/``fn``,
+``inp``/``inn``, ``outn``/``outp``) shares two Metal2 tracks, and the nets
+exchange tracks on the centre line. One net steps across on Metal2 and the
+other bridges on Metal3. The regeneration nodes and the gates of both latch
+pairs meet on one pair of tracks in the gap between the latch rows, the
+pair drains on one pair of tracks between the NMOS latch and the input pair,
+and the input gates on one pair below the input pair. Every other net of the
+core runs on one track over the whole width (supplies, ``tail``) or on one
+piece a half (the clock of the reset switches). The output inverters take
+their gates from the ``sap``/``san`` tracks at the ends of the latch rows.
+
+The logic block below the core holds the two-finger tail switch on the
+centre line, the clock buffer (first inverter on the left, second on the
+right) and one NOR gate of the SR latch on each half, in the same column
+style with the NMOS above the PMOS. The tail switch's drain strip runs up the
+centre line to the tail track, and the buffered clock reaches the reset
+switches by a Metal3 line at each outer edge. Substrate taps close the NMOS
+rows and well taps close the PMOS rows on both halves.
+
+The following table gives the wiring capacitance of the extracted cell
+(``signoff extract``, Magic, capacitance only), summed over every coupling
+of each net.
+
+===============  ==============
+net              wiring, fF
+===============  ==============
+sap, san         9.12, 9.12
+fp, fn           6.62, 6.59
+inp, inn         2.82, 2.81
+tail             5.40
+clkd             10.98
+setp, setn       2.91, 2.69
+outp, outn       3.69, 3.75
+===============  ==============
+
+The area is 567 um2 (``gruvic_comparator.area_um2``). The configuration
 ``signoff/gruvic_comparator.toml`` checks DRC, LVS and the cell's own row, a
 decision at 3 mV either side of zero with 1.6 pF of cap_cmim on each input
-and the logic's register input on each output. Its planted fault gives the
-last unit of the negative input device a gate on INP, which LVS must catch.
+and the logic's register input on each output. Its planted fault takes the
+gate of the output inverters from the opposite regeneration node, which
+turns the answer round and which LVS must catch. The row gives 0.58 ns at
+typ, 0.98 ns at slow_cold and 0.43 ns at fast_hot on the extracted cell
+(``signoff run signoff/gruvic_comparator.toml``), and Magic extracts 56.4 fF
+of wiring in all (``gruvic_comparator.wiring_fF``).
 
 .. image:: ../plots/gruvic_comparator_layout.png
 
-A first drawing put the tracks of each net at one height across the whole
-width. The clock tracks then sat beside one side of a pair only, and the
-extracted cell had a nominal offset of -14.2 mV at typ. The mirrored tracks
-above bring it to 0.66 mV.
+The first drawing of the cell had rows of devices with Metal2 channels
+between them, Metal3 spines at both sides and ties at the bottom joining the
+two halves of each net. It passed DRC and LVS, but each regeneration node
+carried about 25 fF of wiring, and the decision time at slow_cold rose from
+0.95 ns on the schematic to 2.50 ns on the extracted cell. The columns above
+replaced it.
 
 6. Testbench
 ============
@@ -145,7 +179,8 @@ a differential source around 0.7 V, 25 ohm a side, an rsil of 50 ohm, the
 sampler, and the DAC with every control low. Each output is loaded by an
 inverter of standard-cell size on the logic supply and 10 fF of route. The
 sampler and the DAC have a supply of their own, so that the energy figure is
-the comparator's.
+the comparator's. The comparator is the first instance of the testbench, so
+that its mismatch draws do not depend on what follows it.
 
 Everything happens in one transient started from zero with uic, in fourteen
 10 ns cycles after 20 ns of power-up, while the boost capacitors of the
@@ -207,34 +242,61 @@ slow_cold     4         -3.945, -3.555         0.938, 0.985
 7. Results
 ==========
 
-The figures below come from ``signoff sim signoff/gruvic.toml comparator``
-on the extracted cell (Magic, capacitance only) with its 30 mismatch samples
-at slow_cold, and from the nominal devices at typ. The specification's limits
-are 3 ns for the decision time and 6 mV for the offset sigma, at every
-corner.
+Every figure in this section comes from the extracted cell (Magic,
+capacitance only) in ``benches/comparator.sp``, with the sampler and the DAC
+as schematics. The specification's limits are 3 ns for the decision time and
+6 mV for the offset sigma, at every corner. The mismatch figures below come
+from ``signoff sim signoff/gruvic.toml comparator --corner slow_cold`` and
+``--corner slow_hot``, 30 samples each, and the nominal ones from the same
+command with ``--samples 0``.
 
-The figures are given in the following table.
+==========================  ==============  ==============  ==============
+figure                      slow_cold,      slow_hot,       typ, nominal
+                            30 samples      30 samples      devices
+==========================  ==============  ==============  ==============
+decision time, worst, ns    1.07            1.09            0.59
+offset sigma, mV            2.84            3.24            (offset 0.04)
+offset range, mV            -4.6 to 6.6     -5.0 to 7.9
+energy a comparison, pJ     0.218 to 0.219  0.257 to 0.265  0.295
+==========================  ==============  ==============  ==============
 
-==========================  ==================  =====================
-figure                      slow_cold, 30       typ, nominal
-                            samples             devices
-==========================  ==================  =====================
-decision time, worst, ns    2.50                1.34
-offset sigma, mV            3.59                (offset 0.66 mV)
-offset range, mV            -6.9 to 8.1
-energy a comparison, pJ     0.46                0.61
-==========================  ==================  =====================
+The nominal offset lies within one search step of zero (0.039 mV) at every
+corner that was run, which shows that the drawn halves match. At fast_hot
+the nominal devices give 0.44 ns and 0.42 pJ. On the schematic the nominal
+devices give 0.97 ns at slow_cold, so the wiring of the drawn cell adds about
+0.05 ns there.
 
-The extracted cell is slower and draws more energy than the schematic
-(0.55 ns and 0.31 pJ at typ, 0.95 ns and 0.22 pJ at slow_cold), because the
-Metal2 tracks and Metal3 spines add about 25 fF to each StrongARM output.
-The cell's own row, a decision at 3 mV either side of zero with the nominal
-devices, gives 1.34 ns at typ, 2.32 ns at slow_cold and 0.99 ns at fast_hot
-on the extracted cell.
+The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
+each with the nominal devices (``signoff sim
+signoff/crossed/gruvic_crossed.toml comparator --samples 0 --corner ...``).
+Their figures are given in the following table.
 
-A run of the testbench takes about 35 s of CPU time at typ and 31 s at
-slow_cold on the extracted cell (15.4 CPU minutes for the 30 samples), and
-22 s at typ on the schematic.
+================  =======  =======  ======  ===========  ===========  ==========
+corner            process  VDDA, V  T, C    offset, mV   decision,    energy, pJ
+                                                         ns
+================  =======  =======  ======  ===========  ===========  ==========
+ff_low_hot        ff       1.08     125     0.039        0.58         0.280
+ff_cold_fast_rc   ff       1.32     -40     -0.039       0.39         0.364
+fs_low_cold       fs       1.08     -40     0.039        0.75         0.230
+sf_low_cold       sf       1.08     -40     0.039        0.75         0.225
+fs_high_hot       fs       1.32     125     0.039        0.53         0.399
+sf_high_hot       sf       1.32     125     -0.039       0.53         0.392
+ss_cold_fast_rc   ss       1.08     -40     0.039        1.00         0.216
+ff_hot_slow_rc    ff       1.32     125     0.039        0.44         0.426
+================  =======  =======  ======  ===========  ===========  ==========
 
-The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` have not been
-run on this cell.
+A run of the testbench on the extracted cell takes about 20 s of CPU time
+a sample at slow_cold (9.9 CPU minutes for 30 samples), 17 s at slow_hot
+(8.6 minutes) and 16 s at the nominal and crossed corners, counted from
+``signoff sim`` with two runs side by side.
+
+A stand-in for the DAC was tried to cut this time: the capacitor array of
+each side as two cap_cmim groups with m, their bottom plates held at VREF
+and VSSA by one PMOS and one NMOS of the drivers' summed width. It ran in
+about 10 s a sample, and its nominal offset at slow_cold agreed with the
+full DAC within one search step on the schematic and on the extracted cell.
+Its decision time was 0.03 ns shorter on the schematic (0.97 against
+1.00 ns) and 0.02 ns shorter on the extracted cell (1.02 against 1.04 ns),
+and over four mismatch samples at slow_cold on the schematic the offsets
+differed by 0.16 to 0.55 mV, several search steps. The stand-in was
+therefore not adopted, and the testbench keeps the whole DAC.
