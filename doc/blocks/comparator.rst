@@ -262,9 +262,9 @@ energy a comparison, pJ     0.218 to 0.219  0.257 to 0.265  0.295
 
 The nominal offset lies within one search step of zero (0.039 mV) at every
 corner that was run, which shows that the drawn halves match. At fast_hot
-the nominal devices give 0.44 ns and 0.42 pJ. On the schematic the nominal
-devices give 0.97 ns at slow_cold, so the wiring of the drawn cell adds about
-0.05 ns there.
+the nominal devices give 0.44 ns and 0.42 pJ. At slow_cold the nominal devices
+give 1.04 ns on the extracted cell against 1.00 ns on the schematic, so the
+wiring of the drawn cell adds about 0.04 ns there.
 
 The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
 each with the nominal devices (``signoff sim
