@@ -158,3 +158,22 @@ its fix. Figures are from the schematic unless a line says otherwise.
    * - The first one-transient comparator bench failed its measures.
      - v(vdda) was not saved.
      - The probe was added, and every measure is guarded.
+   * - The first drawn comparator decided in 2.50 ns at slow_cold
+       (worst of 30 samples) against 0.95 ns on the schematic, and its
+       energy doubled.
+     - Long shared tracks, spines and bottom ties put about 25 fF on each
+       regeneration node.
+     - The comparator was redrawn in columns (PMOS over NMOS, one gate
+       between), with one track pair for sap and san and short Metal1
+       joins: 9.1 fF on each, 567 um2 instead of 3222 um2, and 1.07 ns.
+   * - The redrawn comparator's right half was not a geometric mirror of
+       its left, and sap carried 9.06 fF against 8.56 fF on san.
+     - The right half was drawn from its own net names, which differ from
+       the left's at the crossovers.
+     - The right half is drawn from the left half's list, mirrored.
+   * - A layout fault that made the comparator script stop was not counted
+       as caught.
+     - A fault whose build fails is not a catch, and the script's own
+       check for taps on both halves stopped it.
+     - The planted slip wires the output inverters' gates to the wrong
+       track, which builds and which LVS catches.
