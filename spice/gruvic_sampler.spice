@@ -10,11 +10,11 @@
 * Sequence at the track edge: late and off fall, then on rises.
 * Sequence at the hold edge: on falls, off rises, then late rises.
 xmp_track1  track1  track   vdda  vdda  sg13_lv_pmos w=0.5u  l=0.13u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn_track1  track1  track   vssa  vssa  sg13_lv_nmos w=0.25u l=0.13u  as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmn_track1  track1  track   vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u  as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xmp_track2  track2  track1  vdda  vdda  sg13_lv_pmos w=1u    l=0.13u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn_track2  track2  track1  vssa  vssa  sg13_lv_nmos w=0.5u  l=0.13u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp_track4  track4  off     vdda  vdda  sg13_lv_pmos w=0.5u  l=0.13u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn_track4  track4  off     vssa  vssa  sg13_lv_nmos w=0.25u l=0.13u  as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmn_track4  track4  off     vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u  as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * off drives both pull-downs and keepers and sets the sampling edge.
 xmp_off     off     track2  vdda  vdda  sg13_lv_pmos w=4u    l=0.13u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -100,22 +100,5 @@ xmcascode_n gate_n  vdda  discharge_n  vssa sg13_lv_nmos w=12u   l=0.13u  as=4.0
 xmoff_n     discharge_n  off  vssa  vssa    sg13_lv_nmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkeeper_n  discharge_n  off  vdda  vdda    sg13_lv_pmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xcross_n    topp  gate_n  cap_cmim w=2.1u l=2.1u
-
-*==============================================================================
-* Wire loads
-*==============================================================================
-
-* gate route and the n-well of both PMOS on the boosted node
-cgate_p   gate_p  vssa  2f
-cgate_n   gate_n  vssa  2f
-cwell_p   top_p   vssa  4f
-cwell_n   top_n   vssa  4f
-* stub from the switch drain to the top-plate bus
-cstub_p   topp    vssa  1f
-cstub_n   topn    vssa  1f
-* off and late run to both switches, about 60 um each
-coff      off     vssa  6f
-con       on      vssa  6f
-clate     late    vssa  6f
 
 .ends gruvic_sampler
