@@ -25,8 +25,8 @@ Every gate has its own boost circuit, so there are four boost capacitors
 instead of one per input node steered to two gates. Only the enabled pair
 switches in a conversion, so the energy is the same as with shared capacitors.
 The separate circuits need no steering devices between boosted nodes, each is
-the same circuit as the sampler's, and a boosted node never reaches a gate
-that must stay off. The cost is two more capacitors and about fourteen more
+the sampler's boost circuit without its keeper, and a boosted node never
+reaches a gate that must stay off. The cost is two more capacitors and about fourteen more
 devices.
 
 The boost capacitors are refreshed while CHOPEN is low (100 ns of every
@@ -43,16 +43,30 @@ is charged to VDDA while TRACK is low (110 ns) and placed between the input
 and the gate while TRACK is high (90 ns). The falling edge of TRACK is the
 sampling instant.
 
+When the switch opens, its gate keeps falling by the input plus a threshold,
+and the overlap capacitance carries that fall onto the top plate. The held
+value then drops by about 0.4% of the input on each side, which is a
+differential gain error of 3 mV at full scale. A 2.1 x 2.1 um cap_cmim from
+each gate to the other side's top plate (``xcross_p``, ``xcross_n``) couples
+the same fall into the opposite plate and cancels the error differentially.
+The two capacitors add about 7 fF to each top plate.
+
 1.3 Boost circuit
 -----------------
 
 Both cells use the same boost circuit. A PMOS whose gate is the switch gate
 charges the capacitor top plate to VDDA, and an NMOS grounds its bottom plate.
 While the switch conducts, a PMOS connects the top plate to the gate and an
-NMOS follower connects the bottom plate to the input. The gate of that PMOS is
-tied to the bottom plate, so every device sees at most VDDA between any two
-terminals, as in the Abo and Gray circuit. A cascode NMOS with its gate at VDDA
-protects the gate pull-down.
+NMOS follower connects the bottom plate to the input. A cascode NMOS with its
+gate at VDDA sits above the gate pull-down.
+
+In the sampler a keeper PMOS holds the cascode source at VDDA while the
+switch conducts, and the pull-down (2 um) is weak against the cascode
+(12 um). At the sampling edge the cascode source therefore stays near VDDA
+less a threshold while the boosted gate falls. At the track edge the keeper
+precharges the gate through the cascode, so the boost capacitor gives the
+gate less charge and the floating bottom plate dips only about 50 mV below
+ground.
 
 Each cell derives three internal controls from its own buffered input, and
 the order of their edges is fixed by the logic that makes them.
@@ -68,6 +82,36 @@ late    grounds the boost bottom plate              falls first, rises last
 The bottom plate is grounded only after the gate has fallen, because a
 grounded bottom plate pulls the input through the follower while the switch
 still conducts.
+
+1.4 Device voltages
+-------------------
+
+The boosted gate reaches the input plus about 0.93 of VDDA, which is 2.08 V at
+1.08 V and 2.29 V at 1.32 V for an input of 1.1 V. Several devices therefore
+see more than VDDA between two terminals. The thin-oxide limits are 1.65 V
+gate to source at 125 C and a drain-source breakdown of at least 2.0 V from
+the process specification, and the kit's models flag VGS, VGD, VGB, VDS, VDB
+and VSB above 1.6 V.
+
+The sampler bench reads the drain, gate and source nets of every chopper and
+sampler device and prints the largest gate-source, gate-drain and
+drain-source voltage over the run. The largest sampler value is the cascode's
+drain-source voltage at the sampling edge, 1.56 V at slow_cold, which is the
+boosted gate less the cascode source held near VDDA less a threshold. Every
+other sampler device stays at or below 1.36 V.
+
+The main switch, the follower and the keep device have their gates at the
+boosted level and their bulk at VSSA, so their gate-to-bulk voltage reaches
+2.3 V. Each of them conducts whenever its gate is boosted, and the inverted
+channel then sits at the source and drain potential, so the oxide sees the
+gate-to-channel voltage, which is the gate-source voltage of at most 1.36 V.
+The n+ junctions on the boosted gate (cascode drain) see up to 2.3 V to the
+substrate, far below the junction breakdown of 12 V.
+
+The chopper's own cascode sees up to 1.89 V drain to source, and its kick and
+release devices up to 1.70 V, because its pull-down drives the cascode source
+to ground while the gate is still boosted. The row that holds every chopper
+and sampler device to 1.65 V is therefore not met until the chopper is mended.
 
 2. Ports
 ========
@@ -103,68 +147,134 @@ vssa        supply     ground
 The main devices are listed below. Control logic uses minimum inverters and
 NOR gates on VDDA.
 
-=======================  ===================  ==================================
-device                   size                 reason
-=======================  ===================  ==================================
-chopper NMOS             44/0.13 um           about 30 ohm at slow_hot
-chopper PMOS             1/0.13 um            small, trims the top of the swing
-chopper boost capacitor  28 x 28 um, 1.18 pF  about 0.9 of VDDA on the gate
-sampler NMOS             10/0.13 um           top-plate share near 10 fF
-sampler boost capacitor  20 x 20 um, 600 fF   about 0.9 of VDDA on the gate
-gate pull-down           4/0.13 um, cascoded  sets the sampling edge     
-=======================  ===================  ==================================
+========================  ===================  ======================================
+device                    size                 reason
+========================  ===================  ======================================
+chopper NMOS              44/0.13 um           about 30 ohm at slow_hot
+chopper PMOS              1/0.13 um            small, trims the top of the swing
+chopper boost capacitor   28 x 28 um, 1.18 pF  about 0.9 of VDDA on the gate
+sampler NMOS              10/0.13 um           top-plate share near 10 fF
+sampler boost capacitor   20 x 20 um, 600 fF   about 0.9 of VDDA on the gate
+sampler cascode           12/0.13 um           strong against the pull-down
+sampler gate pull-down    2/0.13 um            weak, keeps the cascode source up
+sampler keeper            2/0.13 um PMOS       holds and precharges the cascode source
+cancellation capacitor    2.1 x 2.1 um, 7 fF   cancels the overlap feedthrough
+========================  ===================  ======================================
 
-4. Performance
+4. Layout
+=========
+
+The sampler is drawn by ``layout/gruvic_sampler.py`` as one row of devices
+(96 x 59 um, 5696 um2). The P switch is on the left, the N switch is its
+mirror image on the right with source and drain swapped, and the shared track
+buffer and phase logic sit between them with one n-well for their PMOS. Each
+boosted PMOS pair has its own n-well tied to its capacitor top plate. Source
+and drain nets drop on Metal2 to Metal3 tracks below the row and gates rise to
+tracks above it. Nets whose spans do not overlap share a track, so every net
+and its mirror image lie on the same track. The outputs TOPP and TOPN take the
+tracks farthest from the row, away from every other drop. The boost
+capacitors sit above the left and right halves and the cancellation
+capacitors near the middle.
+
+The first draw routed the tracks in order of position rather than in mirror
+pairs. Its extraction put 8 fF from the P boost capacitor to TOPN and 7 fF
+from the P top-PMOS gate to TOPP, and the cell bench showed a 5 mV
+differential offset. The mirrored routing brought the offset to 0.4 mV.
+
+``signoff run signoff/gruvic_sampler.toml`` passes DRC (0), LVS (match) and the
+cell row. Its bench ``benches/sampler_cell.sp`` drives three extracted
+samplers at +FS, mid-scale and -FS through 105 ohm and 60 fF a side into the
+DAC and comparator, and reads the held value 8 ns after the sampling edge of
+the second conversion.
+
+=========  =============  ===================
+corner     held_error_mv  held_gain_error_pct
+=========  =============  ===================
+typ        0.70           -0.029
+slow_cold  0.54           0.024
+fast_hot   0.43           0.002
+=========  =============  ===================
+
+5. Performance
 ==============
 
-The bench ``benches/sampler.sp`` drives the chain through 25 ohm a side and a
-50 ohm rsil R_in into ``gruvic_cdac`` (every control low) and
-``gruvic_comparator`` (clock low). It runs fifteen back-to-back conversions on
-the timing of the channel. The cases cover a full-scale input held through a
-chop reversal, full-scale steps with and without a reversal, and steps from
-either full scale to mid-scale with and without a reversal. The settling
-error is the differential top-plate voltage 0.1 ns before TRACK falls, against
-the chop sign times the open-circuit source.
+The bench ``benches/sampler.sp`` drives ``gruvic_adc``, so channel A sees the
+channel's own input network (2 x 13 um rsil R_in, the input and chopper wire
+loads, the shared input wire) and channel B's chopper, sampler, DAC and
+comparator in their hold state on the same input. The source is 25 ohm a side.
+Supplies and sources ramp up from zero and the run uses uic, because the
+operating point search fails at ff, 1.32 V, -40 C with fast passives.
+
+Thirteen conversions run on the timing of the channel. The cases cover a
+full-scale input held through a chop reversal, full-scale steps, steps from
+either full scale to mid-scale with and without a reversal, half scale with a
+reversal, and four full-swing ramps. The held value is the differential top
+plate 8 ns after TRACK falls, with the chopper still on and the DAC idle,
+against the chop sign times the open-circuit source. Its worst magnitude over
+the twelve judged conversions is ``settle_error_mv``, the figure of the
+specification's tracking_settling row. The held errors are fitted to a
+straight line in the sampler input, which splits them into offset, gain error
+and the residue of the fit. The tracked value 0.1 ns before TRACK falls is
+printed as ``tracked_error_mv``.
 
 The tracking time constant is taken as the lag of the top plate behind a
 50 mV/ns ramp of the source, measured as the time between equal crossings at
-0.35 V, 0.7 V and 1.05 V a side. The lag behind a ramp equals the sum of the
-path's time constants, and it is the quantity that a signal-dependent
-tracking delay adds to a sine. Four ramps cover the rising and falling
+0.35 V, 0.7 V and 1.05 V a side. Four ramps cover the rising and falling
 direction of all four chopper paths. The spread is the largest difference
 within one path.
 
-All figures below come from the schematic, from ``signoff sim`` runs of the
-sampler bench at the corner named.
+Every figure below comes from ``signoff sim`` runs of the sampler bench with
+the extracted sampler and the schematic chopper, DAC and comparator, one run a
+corner of signoff/crossed/gruvic_crossed.toml (the four locked corners and
+eight crossed ones). Each run took 55 s to 71 s of CPU time.
 
-=========  ================  =============  ==========  ================
-corner     settle_error_mv   tau_spread_ns  tau_max_ns  boost_energy_pj
-=========  ================  =============  ==========  ================
-typ        0.0003            0.021          0.305       0.77
-slow_cold  0.0002            0.047          0.385       0.60
-slow_hot   0.0008            0.037          0.479       0.62
-fast_hot   0.0037            0.010          0.289       1.09
-=========  ================  =============  ==========  ================
+==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
+corner              held    offset  gain     residue  spread   tau      sampler  chopper  VDDA
+                    mV      mV      %        mV       ns       ns       V        V        pJ
+==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
+typ                 0.43    0.40    -0.001   0.029    0.030    0.325    1.51     1.84     1.10
+slow_cold           0.56    0.33    0.027    0.053    0.073    0.423    1.56     1.83     0.87
+slow_hot            0.53    0.34    0.022    0.042    0.056    0.512    1.46     1.78     0.90
+fast_hot            0.78    0.46    -0.038   0.046    0.014    0.305    1.42     1.82     1.80
+ff_low_hot          0.85    0.40    -0.053   0.042    0.032    0.365    1.36     1.70     1.21
+ff_cold_fast_rc     0.76    0.46    -0.034   0.021    0.017    0.231    1.53     1.88     1.34
+fs_low_cold         0.46    0.36    -0.008   0.039    0.050    0.341    1.49     1.78     0.89
+sf_low_cold         0.48    0.36    -0.009   0.045    0.064    0.372    1.54     1.82     0.88
+fs_high_hot         0.48    0.42    0.004    0.037    0.016    0.348    1.44     1.83     1.45
+sf_high_hot         0.45    0.42    0.002    0.026    0.020    0.356    1.49     1.89     1.50
+ss_cold_fast_rc     0.66    0.38    -0.029   0.053    0.070    0.354    1.54     1.81     0.85
+ff_hot_slow_rc      0.58    0.39    0.024    0.042    0.015    0.392    1.44     1.84     1.83
+==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
 
-The specification's limits are 3 mV of settling error at every corner, and
-the budgets are 0.05 ns of spread and about 0.6 ns of time constant. The boost
-energy is per conversion of one channel, control buffers included. At typ it
-gives 7.7 uW for both channels at 10 MS/s against a 15 uW budget. The rise at
-fast_hot is leakage of the boosted nodes at 125 C.
+The columns are ``settle_error_mv``, ``held_offset_mv``,
+``held_gain_error_pct``, ``held_nonlinearity_mv``, ``tau_spread_ns``,
+``tau_max_ns``, ``sampler_device_voltage_v``, ``chopper_device_voltage_v``
+and ``vdda_energy_pj``. The tracked error is below 0.013 mV at every corner.
+The specification's limit is 3 mV of held error, and the project's device
+voltage row is 1.65 V. The VDDA energy is per conversion of channel A, with
+both channels' leakage, and its rise at 125 C is that leakage.
 
-The sampler's share of the top-plate parasitic, from a hand AC analysis of the
-schematic in hold, is 9.3 fF to 10.4 fF a side over 0.3 V to 1.1 V at tt and at
-ff, 125 C. It includes a 1 fF estimate of the stub to the top-plate bus.
+The same twelve runs on the schematic sampler (estimated wire loads, before
+the cell was drawn) gave held errors of 0.04 to 0.83 mV with an offset near
+0.02 mV. The drawn cell adds about 0.4 mV of offset from the residual
+asymmetry of the shared logic and its wiring, which the calibration removes.
 
-5. Special cases
+6. Special cases
 ================
 
-The settling error is far below 1 mV, because 90 ns is more than 150 time
-constants at every corner. What remains is leakage and the accuracy of the
-simulator.
+Settling is not what limits the held value, because 90 ns is more than 150
+time constants at every corner. What remains is the switch's charge
+injection and feedthrough after cancellation, about 0.05% of the input, and
+the offset of the drawn cell.
 
-Slow_cold leaves the least margin on the spread (0.047 ns against 0.05 ns).
-Most of it comes from the body effect of the sampler switch, whose width is
-held by the top-plate parasitic. The rising and falling directions at one level
-differ by up to 12 ps there, and this part cancels between the two sides of
-the differential signal.
+The spread of the tracking time constant is above its 0.05 ns budget at the
+cold corners (0.073 ns at slow_cold, 0.070 ns at ss_cold_fast_rc). Most of it
+is the body effect of the sampler switch, and the rising and falling
+directions at one level differ by up to 12 ps. The linear part of the spread
+cancels between the two sides of the differential signal.
+
+The sampler's share of the top-plate parasitic rises by the 7 fF of the
+cancellation capacitors and by about 11 fF of drawn wiring on each top plate.
+The DAC bench gives C_P/C_T of 3.57% at typ and 3.84% at fast_hot with the
+schematic sampler, and 4.26% and 4.59% with the extracted one, against the
+project's 4%. That row is not met with the drawn cell.
