@@ -165,7 +165,7 @@ cancellation capacitor    2.1 x 2.1 um, 7 fF   cancels the overlap feedthrough
 =========
 
 The sampler is drawn by ``layout/gruvic_sampler.py`` as one row of devices
-(96 x 59 um, 5696 um2). The P switch is on the left, the N switch is its
+(91.5 x 62.3 um, 5696 um2). The P switch is on the left, the N switch is its
 mirror image on the right with source and drain swapped, and the shared track
 buffer and phase logic sit between them with one n-well for their PMOS. Each
 boosted PMOS pair has its own n-well tied to its capacitor top plate. Source
