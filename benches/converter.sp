@@ -44,7 +44,9 @@ rqref  qref  0  1e15
 *------------------------------------------------------------------------------
 * ngspice cuts trtol to 1 around XSPICE devices; the bridges' edges are
 * breakpoints already, so trtol is kept at 7 to halve the run time.
-.option interp xtrtol=7 reltol=1e-3
+* Trapezoidal integration at reltol 1e-4 gave the same codes as Gear at
+* 1e-4 and 1e-5 on the 32-sample ramp, in 60% of Gear's time at 1e-4.
+.option interp xtrtol=7 reltol=1e-4 method=trap
 .tran 1n {stop} uic
 .save v(stim) v(qdd) v(qref) v(vdda_src) v(vref_src)
 

@@ -6,8 +6,10 @@ Gruvic Design Review
 ===========
 
 The Gruvic Architecture was reviewed before design work by reading and hand
-calculation, and a second set of cases was raised against it and the specification
-later. Each finding is listed below with its failing case, its severity, the
+calculation (rows D1 to D7), and a second set of cases was raised against it
+and the specification later (R1 to R3). The first cut of the whole converter
+was then read as at a design review and its benches rerun at single corners
+outside CI (V1 to V8). Each finding is listed below with its failing case, its severity, the
 fix taken and the test or run that covers it. A finding whose covering test
 is not built yet says so.
 
@@ -115,6 +117,34 @@ is not built yet says so.
      - not built yet (signoff/pending). Partly covered now by the
        converter bench's 4.6875 MHz sine on transistors at typical
        (converter.sine_error_lsb) and the sampler bench's tau_spread_ns.
+   * - V1
+     - the sampler row read the tracked value 0.1 ns before the sampling
+       edge; the held value, read 8 ns after it, missed the step by 2.74 to
+       3.39 mV at the slow, fast and ff cold corners, nearly linear in the
+       input: the gate falls by the input plus a threshold after the switch
+       opens, and its feedthrough lands on the top plate
+     - serious
+     - sampler.settle_error_mv is the held value 8 ns after TRACK falls
+       against the chop sign times the source, split into offset, gain and
+       residue; the tracked value stays as tracked_error_mv; 7 fF
+       cross-coupled cancellation capacitors from each switch gate to the
+       other side's top plate
+     - sampler bench at the four corners and the eight crossed corners
+       (row tracking_settling), and the sampler's own row held_error on the
+       extracted cell
+   * - V2
+     - the boosted gates reach 2.08 to 2.29 V; the sampler's gate pull-down
+       cascode saw 1.64 to 1.75 V at the hold edge and its bottom plate
+       dipped to -0.35 V at the track edge, and a block document said every
+       device stays below VDDA
+     - serious
+     - 12 um cascode against a 2 um pull-down, with a PMOS keeper that holds
+       the cascode source at VDDA while tracking and precharges the gate;
+       the document corrected, with the gate-to-channel case of a
+       conducting switch explained
+     - sampler bench, worst gate-source, gate-drain and drain-source
+       voltage over every chopper and sampler device, project row
+       device_voltage at every corner
    * - V3
      - each half of a DAC weight was one cap_cmim instance with m=64 down to
        m=1; m copies share one mismatch draw, so the 64-unit half got the
@@ -127,6 +157,13 @@ is not built yet says so.
      - cdac bench under mismatch, 10 samples at typ, project row
        cdac_weight_error (at most 0.25 LSB); the planted DAC fault edits a
        unit-group count of the new form
+   * - V4
+     - at ff, 1.32 V, -40 C with fast passives the sampler bench found no
+       operating point
+     - serious
+     - supplies ramp from zero and every transient starts with uic
+     - sampler bench at the crossed corner ff_cold_fast_rc (``make
+       crossed``)
    * - V5
      - after reset, channel B's counter starts at cycle 10, so B runs one
        comparison phase without tracking, which primed it, and its first
@@ -137,6 +174,26 @@ is not built yet says so.
      - Icarus reset test (logic.early_valid_codes, project row
        logic_first_valid) and the planted fault
        logic_untracked_prime.patch, which restores the old rule
+   * - V6
+     - the converter and agreement decks ran at reltol 1e-3, the other
+       benches at 1e-4; on the 32-sample ramp at typ one code of 32 moved
+       by one LSB between 1e-3 and 1e-4
+     - moderate
+     - both decks run at reltol 1e-4 with trapezoidal integration, which
+       gave the same 32 codes as Gear at 1e-4 and at 1e-5, in 60% of the
+       time of Gear at 1e-4
+     - agreement deck at typ run once outside CI at Gear 1e-3, Gear 1e-4,
+       Gear 1e-5 and trapezoidal 1e-4, codes compared one by one
+       (doc/failures.rst); the trapezoidal deck at all four corners
+   * - V7
+     - the sampler bench's R_in was 4 x 27.3 um of rsil where the channel
+       has 2 x 13 um, and it left out the shared input wire and the other
+       channel on the shared input
+     - moderate
+     - the sampler bench drives gruvic_adc from 25 ohm a side, with the
+       channel's wire loads, the 30 fF shared input and channel B holding
+       on the same input
+     - sampler bench at every corner
    * - V8
      - on a clean clone ``make converter`` stopped with Error 1 after the
        simulation, because ``signoff sim`` exits non-zero for the unmet
