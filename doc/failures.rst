@@ -177,3 +177,12 @@ its fix. Figures are from the schematic unless a line says otherwise.
        check for taps on both halves stopped it.
      - The planted slip wires the output inverters' gates to the wrong
        track, which builds and which LVS catches.
+   * - On the 32-sample ramp at typ (schematic), one code of 32 moved by one
+       LSB, 181 to 182, between reltol 1e-3 and 1e-4.
+     - At 1e-3 the Gear integration left an error of a few tenths of an LSB
+       in that sample, which lay about 0.2 LSB from a code edge.
+     - The converter and agreement decks run at reltol 1e-4 with
+       trapezoidal integration. On the ramp at typ with the drawn chopper
+       and comparator, trapezoidal at 1e-4, Gear at 1e-4 and Gear at 1e-5
+       gave the same 32 codes, and trapezoidal took 123 s of CPU for 1 us
+       against 200 s for Gear at 1e-4 and 143 s for Gear at 1e-3.
