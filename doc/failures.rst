@@ -186,3 +186,37 @@ its fix. Figures are from the schematic unless a line says otherwise.
        and comparator, trapezoidal at 1e-4, Gear at 1e-4 and Gear at 1e-5
        gave the same 32 codes, and trapezoidal took 123 s of CPU for 1 us
        against 200 s for Gear at 1e-4 and 143 s for Gear at 1e-3.
+   * - The held value of a full-scale step missed by 3.03 mV at typ
+       (schematic), nearly linear in the input.
+     - The switch gate falls by the input plus a threshold after the switch
+       opens, and its feedthrough lands on the top plate.
+     - 7 fF cap_cmim from each switch gate to the other side's top plate
+       cancel the feedthrough differentially.
+   * - The sampler's gate pull-down cascode saw 1.64 to 1.75 V drain to
+       source at the hold edge.
+     - A strong pull-down put the whole boosted gate across the cascode.
+     - A 12 um cascode against a weak 2 um pull-down, with a PMOS keeper
+       that holds the cascode source at VDDA while tracking.
+   * - The boost capacitor's bottom plate dipped to -0.35 V at the track
+       edge.
+     - The boost charge was shared into the gate while the bottom plate
+       floated.
+     - The keeper precharges the gate.
+   * - A delayed ``late`` signal made with long-channel gates was kicked
+       to 1.61 V.
+     - The weakly driven node coupled to the switching nets.
+     - Reverted to the short-channel sequencer.
+   * - The first drawn sampler had a 5 mV offset.
+     - The track order was not mirrored, and the P boost top plate put
+       8 fF on TOPN.
+     - Mirrored routing, which brings the offset to 0.4 mV.
+   * - The first sampler layout broke NBL.a, M1 to M4 minimum area, the
+       grid, M3.b, and left the substrate untied.
+     - The kit's ntap1 draws nBuLay; short pads; off-grid join points;
+       0.6 um tracks at 0.8 um pitch; tap vias left as Metal2 islands.
+     - A hand-drawn n-tap, padded vias, points rounded to the grid, 0.5 um
+       tracks, and tap drops that start at the via.
+   * - The cancellation capacitors placed below the output tracks made
+       C_P/C_T worse (4.41 and 4.77%).
+     - Their plates coupled to the top-plate tracks.
+     - Reverted.
