@@ -9,9 +9,15 @@ import kit
 # Floor plan
 #==============================================================================
 
+# main switch width and the side of each cancellation capacitor
+MAIN_WIDTH = "8u"
+CROSS_SIZE = 1.88
+
 # One row of devices, left to right, as kind, width, length and the nets of
 # the left strip, gate and right strip. The N switch is the mirror image of
 # the P switch, its strips swapped, and the shared logic sits between them.
+# The main switch has two fingers with its drain between them, so the drain
+# on the top plate is one strip.
 P_SWITCH = [
     ("ntap", "top_p"),
     ("pmos", "1u",   "0.13u", "top_p",       "gate_p", "vdda"),
@@ -23,7 +29,7 @@ P_SWITCH = [
     ("nmos", "0.5u", "0.13u", "bottom_p",    "on",     "pull_p"),
     ("nmos", "0.5u", "0.13u", "bottom_p",    "gate_p", "pull_p"),
     ("ptap", "vssa"),
-    ("nmos", "10u",  "0.13u", "inp",         "gate_p", "topp"),
+    ("switch", MAIN_WIDTH, "0.13u", "inp",   "gate_p", "topp"),
     ("nmos", "12u",  "0.13u", "gate_p",      "vdda",   "discharge_p"),
     ("nmos", "2u",   "0.13u", "discharge_p", "off",    "vssa"),
     ("ptap", "vssa"),
@@ -57,6 +63,7 @@ LOGIC = [
     ("nmos", "0.5u", "0.13u", "late",        "track4", "vssa"),
 ]
 MIRROR = {"inp": "inn", "topp": "topn"}
+OPPOSITE = {"gate_p": "gate_n", "gate_n": "gate_p"}
 
 
 def mirrored(net):
@@ -68,7 +75,9 @@ def mirrored(net):
 def n_switch():
     row = []
     for entry in reversed(P_SWITCH):
-        if entry[0] in ("nmos", "pmos"):
+        if entry[0] == "switch":
+            row.append(entry[:3] + tuple(mirrored(net) for net in entry[3:]))
+        elif entry[0] in ("nmos", "pmos"):
             kind, width, length, left, gate, right = entry
             row.append((kind, width, length, mirrored(right), mirrored(gate), mirrored(left)))
         elif entry[0] in ("ntap", "ptap"):
@@ -90,7 +99,9 @@ ROW_TOP   = 12.0    # tallest device
 GATE_Y    = ROW_TOP + 0.8
 PITCH     = 0.8     # channel tracks
 CAP_GAP   = 4.0     # gate channel to capacitors
-WIDE      = {"vdda": 0.5, "vssa": 0.5, "inp": 0.5, "inn": 0.5, "topp": 0.5, "topn": 0.5}
+TAP_Y     = GATE_Y - 1.0   # gate taps of the cancellation capacitors
+CROSS_REACH = 2.0   # between the loops of the crossing gates
+WIDE      = {"vdda": 0.5, "vssa": 0.5, "inp": 0.5, "inn": 0.5}
 OUTPUTS   = ("topp", "topn")
 PORTS     = ("inp", "inn", "topp", "topn", "track", "vdda", "vssa")
 
@@ -105,24 +116,21 @@ def pads(cell, x, y):
         cell.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def tracks(spans, last):
+def tracks(spans):
     """Track index of each net. Nets whose spans are apart share a track,
-    longest first, so a net and its mirror image land together. The nets in
-    last get tracks beyond all others."""
+    longest first, so a net and its mirror image land together."""
     index = {}
     used = []
-    for group in ([n for n in spans if n not in last], [n for n in last if n in spans]):
-        first = len(used)
-        for net in sorted(group, key=lambda n: (-(spans[n][1] - spans[n][0]), n)):
-            low, high = spans[net]
-            for k in range(first, len(used)):
-                if all(high + 0.6 < a or low - 0.6 > b for a, b in used[k]):
-                    used[k].append((low, high))
-                    index[net] = k
-                    break
-            else:
-                used.append([(low, high)])
-                index[net] = len(used) - 1
+    for net in sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), n)):
+        low, high = spans[net]
+        for k in range(len(used)):
+            if all(high + 0.6 < a or low - 0.6 > b for a, b in used[k]):
+                used[k].append((low, high))
+                index[net] = k
+                break
+        else:
+            used.append([(low, high)])
+            index[net] = len(used) - 1
     return index
 
 
@@ -131,6 +139,7 @@ def main(path):
     lower = {}       # net: x and start of each drop from a strip or tap
     upper = {}       # net: x and start of each rise from a gate or capacitor
     wells = []
+    outputs = []     # drain net, opposite gate, x and y of each output stack
     x = 0.0
     previous = None
 
@@ -163,6 +172,33 @@ def main(path):
             lower.setdefault(net, []).append((x + 0.5, 0.5))
             x += 1.0 + GAP
             previous = kind
+            continue
+
+        # main switch, drain straight up to its own cancellation capacitor
+        if kind == "switch":
+            _, width, length, source, gate, drain = entry
+            w, l = um(width) / 2, um(length)
+            cell.place("nmos", x, 0.0, w=width, l=length, ng=2)
+            middle_strip = x + 0.53 + l
+            for strip in (x + 0.15, x + 0.91 + 2 * l):
+                cell.via("Metal1", "Metal2", strip, 0.105)
+                cell.rect("Metal1", strip - 0.145, 0.0, strip + 0.145, 0.32)
+                lower.setdefault(source, []).append((strip, 0.105))
+            for finger in (x + 0.34 + l / 2, x + 0.72 + 1.5 * l):
+                cell.rect("GatPoly", finger - l / 2, w, finger + l / 2, GATE_Y)
+            cell.rect("GatPoly", x + 0.34, GATE_Y - 0.18, x + 0.72 + 2 * l, GATE_Y + 0.18)
+            cell.via("GatPoly", "Metal1", middle_strip, GATE_Y)
+            cell.rect("Metal1", middle_strip - 0.13, GATE_Y - 0.18, middle_strip + 0.13, GATE_Y + 0.18)
+            cell.via("Metal1", "Metal2", middle_strip, GATE_Y)
+            upper.setdefault(gate, []).append((middle_strip, GATE_Y))
+            cell.via("Metal1", "Metal2", middle_strip, w - 0.105)
+            cell.rect("Metal1", middle_strip - 0.145, w - 0.32, middle_strip + 0.145, w)
+            cell.wire("Metal2", [(middle_strip, w - 0.105), (middle_strip, w + 0.9)], 0.2)
+            cell.via("Metal2", "TopMetal1", middle_strip, w + 0.9)
+            pads(cell, middle_strip, w + 0.9)
+            outputs.append((drain, OPPOSITE[gate], middle_strip, w + 0.9))
+            x += 2 * l + 1.06 + GAP
+            previous = "nmos"
             continue
 
         # transistors
@@ -206,14 +242,12 @@ def main(path):
     middle = width_um / 2
     capacitors = [
         ("top_p", "bottom_p", 20.0, 2.0),
-        ("topn",  "gate_p",   2.1,  middle - 8.0),
-        ("topp",  "gate_n",   2.1,  middle + 8.0 - 2.1),
         ("top_n", "bottom_n", 20.0, width_um - 22.0),
     ]
     for plus, minus, size, at in capacitors:
         upper.setdefault(plus, [])
         upper.setdefault(minus, [])
-    count = len(tracks({n: (0, 1) for n in upper}, []))
+    count = len(tracks({n: (0, 1) for n in upper}))
     cap_y = GATE_Y + 1.0 + PITCH * (count + 2) + CAP_GAP
     risers = [r[0] for n in upper for r in upper[n]]
 
@@ -236,16 +270,44 @@ def main(path):
         upper[minus].append((tab, cap_y - 1.1))
 
         # top plate, TopMetal1 down past the bottom plate
-        if size > 5:
-            tab = free(at + size / 2, outward)
-            cell.rect("TopMetal1", tab - 0.82, cap_y - 3.6, tab + 0.82, cap_y + 2.0)
-        else:
-            tab = free(at + size / 2 - 3.0 * outward * 10, outward)
-            cell.rect("TopMetal1", min(at - 0.02, tab - 0.82), cap_y - 0.02, max(at + size + 0.02, tab + 0.82), cap_y + size + 0.02)
-            cell.rect("TopMetal1", tab - 0.82, cap_y - 3.6, tab + 0.82, cap_y + size + 0.02)
+        tab = free(at + size / 2, outward)
+        cell.rect("TopMetal1", tab - 0.82, cap_y - 3.6, tab + 0.82, cap_y + 2.0)
         cell.via("Metal2", "TopMetal1", tab, cap_y - 2.8)
         pads(cell, tab, cap_y - 2.8)
         upper[plus].append((tab, cap_y - 2.8))
+
+    # Each cancellation capacitor sits over its own switch, its top plate on
+    # the drain's stack, so the output carries no channel track. Its bottom
+    # plate belongs to the far gate.
+    blocked = []
+    taps = {}
+    for drain, gate, at, low in outputs:
+        left, bottom = at - CROSS_SIZE / 2, low + 1.6
+        cell.place("cmim", left, bottom, w=f"{CROSS_SIZE}u", l=f"{CROSS_SIZE}u")
+        cell.rect("TopMetal1", left - 0.02, bottom - 0.02, left + CROSS_SIZE + 0.02, bottom + CROSS_SIZE + 0.02)
+        cell.rect("TopMetal1", at - 0.82, low - 0.82, at + 0.82, bottom + CROSS_SIZE)
+        tab = free(at, 0.1 if at < middle else -0.1)
+        edge = bottom + CROSS_SIZE + 0.6
+        cell.rect("Metal5", min(at, tab) - 0.3, edge - 0.6, max(at, tab) + 0.3, edge)
+        taps[gate] = (tab, edge - 0.3)
+        blocked.append(at)
+
+    # The gates cross to the far capacitors on Metal5 over the channel.
+    # Channel tracks that long coupled ON into one gate only, and TopMetal1
+    # loops coupled the two gates to each other. The gate_n loop nests inside
+    # the gate_p loop, so the two never cross.
+    joins = {
+        "gate_p": free(taps["gate_n"][0] - CROSS_REACH, -0.1),
+        "gate_n": free(taps["gate_p"][0] - CROSS_REACH, -0.1),
+    }
+    loops = {"gate_n": GATE_Y + 4.0, "gate_p": GATE_Y + 4.0 + CROSS_REACH}
+    for gate, join in joins.items():
+        (tab, start), y = taps[gate], loops[gate]
+        cell.via("Metal2", "Metal5", join, TAP_Y)
+        pads(cell, join, TAP_Y)
+        upper[gate].append((join, TAP_Y))
+        cell.wire("Metal5", [(tab, start), (tab, y), (join, y), (join, TAP_Y)], 0.4)
+        blocked.append(join)
 
     #==========================================================================
     # Channels
@@ -258,7 +320,7 @@ def main(path):
             points = [d[0] for d in lower[net]] + [r[0] for r in upper[net]]
             place = round(sum(points) / len(points), 1)
             step = -0.1 if place < middle else 0.1
-            while any(abs(place - c) < 0.8 for c, _ in columns):
+            while any(abs(place - c) < 0.8 for c in [c for c, _ in columns] + blocked):
                 place = round(place + step, 1)
             columns.append((place, net))
 
@@ -269,10 +331,9 @@ def main(path):
             result[net] = (min(xs) - 0.3, max(xs) + 0.3)
         return result
 
-    # The outputs run farthest from the row, away from every other drop.
     lower_spans, upper_spans = spans(lower), spans(upper)
-    lower_index = tracks(lower_spans, OUTPUTS)
-    upper_index = tracks(upper_spans, OUTPUTS)
+    lower_index = tracks(lower_spans)
+    upper_index = tracks(upper_spans)
     levels = {}
     for net, k in lower_index.items():
         levels[("lower", net)] = -1.2 - PITCH * k
@@ -292,7 +353,11 @@ def main(path):
         cell.via("Metal3", "Metal4", place, high)
 
     # ports
+    for drain, _, at, low in outputs:
+        cell.label("Metal3", drain, at, low)
     for net in PORTS:
+        if net in OUTPUTS:
+            continue
         side = "lower" if ("lower", net) in levels else "upper"
         low, _ = (lower_spans if side == "lower" else upper_spans)[net]
         cell.label("Metal3", net, low + 0.3, levels[(side, net)])

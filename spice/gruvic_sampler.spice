@@ -40,8 +40,10 @@ xmn_late2   late      track4  vssa  vssa      sg13_lv_nmos w=0.5u  l=0.13u  as=0
 *==============================================================================
 
 * main switch
-* 10 um keeps the on-resistance near 100 ohm at slow_hot and the drain near 9 fF.
-xmain_p     topp  gate_p  inp  vssa  sg13_lv_nmos w=10u  l=0.13u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+* Two fingers share one drain, which halves the drain junction on the top
+* plate. 8 um keeps the tracking time constant under 0.6 ns at slow_hot and
+* C_P/C_T under 3.7% at fast_hot.
+xmain_p     topp  gate_p  inp  vssa  sg13_lv_nmos w=8u  l=0.13u  ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * boost capacitor, 20 x 20 um
 * About 600 fF against the 50 fF gate node, so the gate gets about 0.9 of VDDA.
@@ -76,18 +78,18 @@ xmcascode_p gate_p  vdda  discharge_p  vssa sg13_lv_nmos w=12u   l=0.13u  as=4.0
 xmoff_p     discharge_p  off  vssa  vssa    sg13_lv_nmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkeeper_p  discharge_p  off  vdda  vdda    sg13_lv_pmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* feedthrough cancellation, 2.1 x 2.1 um, about 7 fF
+* feedthrough cancellation, 1.88 x 1.88 um, about 5.6 fF
 * The gate falls by the input plus a threshold after the switch opens, which
-* lowers the held value by about 0.4% of the input through the overlap
+* lowers the held value by about 0.3% of the input through the overlap
 * capacitance. The same fall coupled into the other side's top plate cancels
-* it differentially.
-xcross_p    topn  gate_p  cap_cmim w=2.1u l=2.1u
+* it differentially. The capacitor scales with the switch width.
+xcross_p    topn  gate_p  cap_cmim w=1.88u l=1.88u
 
 *==============================================================================
 * N switch, the mirror image of the P switch
 *==============================================================================
 
-xmain_n     topn  gate_n  inn  vssa  sg13_lv_nmos w=10u  l=0.13u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmain_n     topn  gate_n  inn  vssa  sg13_lv_nmos w=8u  l=0.13u  ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcboost_n   top_n  bottom_n  cap_cmim w=20u l=20u
 xmcharge_n  vdda  gate_n  top_n  top_n      sg13_lv_pmos w=1u    l=0.13u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmground_n  bottom_n  late  vssa  vssa      sg13_lv_nmos w=1u    l=0.13u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -99,6 +101,6 @@ xmrelease_n pull_n  on      vdda  vdda      sg13_lv_pmos w=0.5u  l=0.13u  as=0.1
 xmcascode_n gate_n  vdda  discharge_n  vssa sg13_lv_nmos w=12u   l=0.13u  as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmoff_n     discharge_n  off  vssa  vssa    sg13_lv_nmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmkeeper_n  discharge_n  off  vdda  vdda    sg13_lv_pmos w=2u    l=0.13u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xcross_n    topp  gate_n  cap_cmim w=2.1u l=2.1u
+xcross_n    topp  gate_n  cap_cmim w=1.88u l=1.88u
 
 .ends gruvic_sampler

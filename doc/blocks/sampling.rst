@@ -37,19 +37,20 @@ conversion).
 
 The sampler (``gruvic_sampler``) contains two bootstrapped NMOS switches in
 the style of Abo and Gray, one a side, from the chopper outputs to the DAC
-top plates. The switch is 10/0.13 um, which keeps its share of the top-plate
-parasitic near 10 fF. Each switch has a 600 fF cap_cmim boost capacitor that
-is charged to VDDA while TRACK is low (110 ns) and placed between the input
-and the gate while TRACK is high (90 ns). The falling edge of TRACK is the
+top plates. The switch is 8/0.13 um in two fingers that share one drain, so
+only one drain strip sits on the top plate. Each switch has a 600 fF cap_cmim
+boost capacitor that is charged to VDDA while TRACK is low (110 ns) and placed
+between the input and the gate while TRACK is high (90 ns). The falling edge of TRACK is the
 sampling instant.
 
 When the switch opens, its gate keeps falling by the input plus a threshold,
 and the overlap capacitance carries that fall onto the top plate. The held
-value then drops by about 0.4% of the input on each side, which is a
-differential gain error of 3 mV at full scale. A 2.1 x 2.1 um cap_cmim from
-each gate to the other side's top plate (``xcross_p``, ``xcross_n``) couples
-the same fall into the opposite plate and cancels the error differentially.
-The two capacitors add about 7 fF to each top plate.
+value then drops by about 0.3% of the input on each side, which is a
+differential gain error of 2.6 mV at full scale. A 1.88 x 1.88 um cap_cmim
+from each gate to the other side's top plate (``xcross_p``, ``xcross_n``)
+couples the same fall into the opposite plate and cancels the error
+differentially. The capacitor scales with the switch width and adds about
+5.6 fF to each top plate.
 
 1.3 Boost circuit
 -----------------
@@ -98,13 +99,13 @@ sampler device and prints the largest gate-source, gate-drain and
 drain-source voltage over the run. The largest sampler value is the cascode's
 drain-source voltage at the sampling edge, 1.56 V at slow_cold, which is the
 boosted gate less the cascode source held near VDDA less a threshold. Every
-other sampler device stays at or below 1.36 V.
+other sampler device stays at or below 1.38 V.
 
 The main switch, the follower and the keep device have their gates at the
 boosted level and their bulk at VSSA, so their gate-to-bulk voltage reaches
 2.3 V. Each of them conducts whenever its gate is boosted, and the inverted
 channel then sits at the source and drain potential, so the oxide sees the
-gate-to-channel voltage, which is the gate-source voltage of at most 1.36 V.
+gate-to-channel voltage, which is the gate-source voltage of at most 1.38 V.
 The n+ junctions on the boosted gate (cascode drain) see up to 2.3 V to the
 substrate, far below the junction breakdown of 12 V.
 
@@ -153,28 +154,44 @@ device                    size                 reason
 chopper NMOS              44/0.13 um           about 30 ohm at slow_hot
 chopper PMOS              1/0.13 um            small, trims the top of the swing
 chopper boost capacitor   28 x 28 um, 1.18 pF  about 0.9 of VDDA on the gate
-sampler NMOS              10/0.13 um           top-plate share near 10 fF
+sampler NMOS              8/0.13 um, ng=2      C_P/C_T against the time constant
 sampler boost capacitor   20 x 20 um, 600 fF   about 0.9 of VDDA on the gate
 sampler cascode           12/0.13 um           strong against the pull-down
 sampler gate pull-down    2/0.13 um            weak, keeps the cascode source up
 sampler keeper            2/0.13 um PMOS       holds and precharges the cascode source
-cancellation capacitor    2.1 x 2.1 um, 7 fF   cancels the overlap feedthrough
+cancellation capacitor    1.88 um, 5.6 fF      cancels the overlap feedthrough
 ========================  ===================  ======================================
 
 4. Layout
 =========
 
 The sampler is drawn by ``layout/gruvic_sampler.py`` as one row of devices
-(91.5 x 62.3 um, 5696 um2). The P switch is on the left, the N switch is its
+(92.5 x 59.8 um, 5528 um2). The P switch is on the left, the N switch is its
 mirror image on the right with source and drain swapped, and the shared track
 buffer and phase logic sit between them with one n-well for their PMOS. Each
 boosted PMOS pair has its own n-well tied to its capacitor top plate. Source
 and drain nets drop on Metal2 to Metal3 tracks below the row and gates rise to
 tracks above it. Nets whose spans do not overlap share a track, so every net
-and its mirror image lie on the same track. The outputs TOPP and TOPN take the
-tracks farthest from the row, away from every other drop. The boost
-capacitors sit above the left and right halves and the cancellation
-capacitors near the middle.
+and its mirror image lie on the same track. The boost capacitors sit above
+the left and right halves.
+
+The outputs TOPP and TOPN use no channel track. Each main switch drain goes
+straight up on a via stack to TopMetal1, where the cancellation capacitor that
+loads the same top plate sits directly above the switch, and the port is the
+Metal3 pad of that stack. The capacitor's bottom plate belongs to the far
+gate, so the two gates cross the cell to the far capacitor on Metal5 loops
+above the gate channel, the gate_n loop nested inside the gate_p loop. The
+extraction gives 2.0 fF of wiring on each top plate.
+
+Two other routes were drawn and extracted before this one. With the
+cancellation capacitors near the middle and the outputs on the outermost
+channel tracks (the first draw), each top plate carried 11.4 fF of wiring.
+With the gates crossing on Metal3 channel tracks, each gate carried 29 fF of
+wiring instead of 23 fF, and the tracks ran beside the ON and LATE tracks, so
+ON coupled 5.4 fF into gate_p and 0.3 fF into gate_n. The held offset was
+then 0.3 to 0.55 mV, and 0.02 mV with those couplings removed from the
+netlist. TopMetal1 loops gave 28 fF on each gate, because the thick lines
+couple 5.3 fF to each other.
 
 The first draw routed the tracks in order of position rather than in mirror
 pairs. Its extraction put 8 fF from the P boost capacitor to TOPN and 7 fF
@@ -187,12 +204,15 @@ samplers at +FS, mid-scale and -FS through 105 ohm and 60 fF a side into the
 DAC and comparator, and reads the held value 8 ns after the sampling edge of
 the second conversion.
 
+The cell row gives the following figures, from the extracted sampler with the
+schematic DAC and the extracted comparator.
+
 =========  =============  ===================
 corner     held_error_mv  held_gain_error_pct
 =========  =============  ===================
-typ        0.70           -0.029
-slow_cold  0.54           0.024
-fast_hot   0.43           0.002
+typ        0.25           0.021
+slow_cold  0.33           0.033
+fast_hot   0.18           0.008
 =========  =============  ===================
 
 5. Performance
@@ -224,40 +244,39 @@ direction of all four chopper paths. The spread is the largest difference
 within one path.
 
 Every figure below comes from ``signoff sim`` runs of the sampler bench with
-the extracted sampler and the schematic chopper, DAC and comparator, one run a
-corner of signoff/crossed/gruvic_crossed.toml (the four locked corners and
-eight crossed ones). Each run took 55 s to 71 s of CPU time.
+the extracted sampler and comparator and the schematic chopper and DAC, one
+run a corner of the crossed configuration (the four locked corners and eight
+crossed ones). Each run took 88 s to 125 s of CPU time.
 
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
 corner              held    offset  gain     residue  spread   tau      sampler  chopper  VDDA
                     mV      mV      %        mV       ns       ns       V        V        pJ
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
-typ                 0.43    0.40    -0.001   0.029    0.030    0.325    1.51     1.84     1.10
-slow_cold           0.56    0.33    0.027    0.053    0.073    0.423    1.56     1.83     0.87
-slow_hot            0.53    0.34    0.022    0.042    0.056    0.512    1.46     1.78     0.90
-fast_hot            0.78    0.46    -0.038   0.046    0.014    0.305    1.42     1.82     1.80
-ff_low_hot          0.85    0.40    -0.053   0.042    0.032    0.365    1.36     1.70     1.21
-ff_cold_fast_rc     0.76    0.46    -0.034   0.021    0.017    0.231    1.53     1.88     1.34
-fs_low_cold         0.46    0.36    -0.008   0.039    0.050    0.341    1.49     1.78     0.89
-sf_low_cold         0.48    0.36    -0.009   0.045    0.064    0.372    1.54     1.82     0.88
-fs_high_hot         0.48    0.42    0.004    0.037    0.016    0.348    1.44     1.83     1.45
-sf_high_hot         0.45    0.42    0.002    0.026    0.020    0.356    1.49     1.89     1.50
-ss_cold_fast_rc     0.66    0.38    -0.029   0.053    0.070    0.354    1.54     1.81     0.85
-ff_hot_slow_rc      0.58    0.39    0.024    0.042    0.015    0.392    1.44     1.84     1.83
+typ                 0.24    -0.09   0.019    0.028    0.044    0.376    1.52     1.86     1.02
+slow_cold           0.36    -0.07   0.036    0.034    0.108    0.522    1.56     1.85     0.80
+slow_hot            0.34    -0.07   0.033    0.029    0.084    0.605    1.47     1.79     0.83
+fast_hot            0.15    -0.12   -0.002   0.041    0.021    0.341    1.42     1.85     1.69
+ff_low_hot          0.27    -0.08   -0.022   0.046    0.048    0.424    1.36     1.72     1.13
+ff_cold_fast_rc     0.13    -0.11   -0.001   0.029    0.025    0.263    1.54     1.91     1.25
+fs_low_cold         0.16    -0.07   0.012    0.035    0.073    0.410    1.50     1.80     0.82
+sf_low_cold         0.13    -0.08   0.006    0.021    0.095    0.458    1.54     1.84     0.81
+fs_high_hot         0.33    -0.10   0.030    0.037    0.024    0.389    1.45     1.85     1.34
+sf_high_hot         0.29    -0.11   0.023    0.031    0.030    0.401    1.50     1.92     1.40
+ss_cold_fast_rc     0.13    -0.07   -0.005   0.030    0.105    0.443    1.54     1.84     0.79
+ff_hot_slow_rc      0.45    -0.11   0.042    0.036    0.023    0.435    1.45     1.86     1.72
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
 
 The columns are ``settle_error_mv``, ``held_offset_mv``,
 ``held_gain_error_pct``, ``held_nonlinearity_mv``, ``tau_spread_ns``,
 ``tau_max_ns``, ``sampler_device_voltage_v``, ``chopper_device_voltage_v``
 and ``vdda_energy_pj``. The tracked error is below 0.013 mV at every corner.
-The specification's limit is 3 mV of held error, and the project's device
+Only the two cascodes exceed 1.5 V among the sampler devices. The
+specification's limit is 3 mV of held error, and the project's device
 voltage row is 1.65 V. The VDDA energy is per conversion of channel A, with
 both channels' leakage, and its rise at 125 C is that leakage.
 
-The same twelve runs on the schematic sampler (estimated wire loads, before
-the cell was drawn) gave held errors of 0.04 to 0.83 mV with an offset near
-0.02 mV. The drawn cell adds about 0.4 mV of offset from the residual
-asymmetry of the shared logic and its wiring, which the calibration removes.
+The drawn cell leaves an offset of about 0.1 mV from the residual asymmetry of
+the shared logic and its wiring, which the calibration removes.
 
 6. Special cases
 ================
@@ -268,13 +287,30 @@ injection and feedthrough after cancellation, about 0.05% of the input, and
 the offset of the drawn cell.
 
 The spread of the tracking time constant is above its 0.05 ns budget at the
-cold corners (0.073 ns at slow_cold, 0.070 ns at ss_cold_fast_rc). Most of it
-is the body effect of the sampler switch, and the rising and falling
-directions at one level differ by up to 12 ps. The linear part of the spread
-cancels between the two sides of the differential signal.
+cold corners (0.108 ns at slow_cold, 0.105 ns at ss_cold_fast_rc, 0.095 ns at
+sf_low_cold), and the largest time constant, 0.605 ns at slow_hot, is at the
+0.6 ns budget. Both grew when the switch went from 10 um in one finger to
+8 um in two (0.073 ns and 0.512 ns before), because the switch resistance
+rose by about 40%. A 4 um finger is about 11% weaker per micrometre than an
+8 um one. Most of the spread is the body effect of the switch.
+The rest comes from the gate node's capacitance to fixed nets, which lets the
+boosted gate-source voltage fall as the input rises. Removing the gates'
+wiring capacitance from the extracted netlist brings the spread at slow_cold
+from 0.121 ns to 0.077 ns (Metal3 crossing), and the schematic 8 um switch
+gives 0.078 ns. The linear part of the spread cancels between the two sides
+of the differential signal.
 
-The sampler's share of the top-plate parasitic rises by the 7 fF of the
-cancellation capacitors and by about 11 fF of drawn wiring on each top plate.
-The DAC bench gives C_P/C_T of 3.57% at typ and 3.84% at fast_hot with the
-schematic sampler, and 4.26% and 4.59% with the extracted one, against the
-project's 4%. That row is not met with the drawn cell.
+The spread can be brought back within budget without adding to the top
+plate in three ways: less fixed capacitance on the gate nodes (a floor plan
+with the two main switches side by side, so the gates need not cross the
+cell), a larger boost capacitor as far as the cascode's 1.65 V allows (it
+sees 1.56 V now), or a switch whose body follows its source while tracking,
+which needs an isolated p-well.
+
+The DAC bench gives C_P/C_T of 3.38% at typ, 3.17% at slow_cold, 3.16% at
+slow_hot and 3.64% at fast_hot, with the extracted sampler and comparator,
+against the project's 4%. The first draw gave 4.32% at typ and 4.59% at
+fast_hot. Of the 0.95% taken off at fast_hot, the outputs without channel
+tracks gave about 0.6%, the shared drain of the two fingers about 0.15% and
+the narrower switch with its smaller cancellation capacitors about 0.2%.
+Each run took about 22 s of CPU time.
