@@ -41,7 +41,7 @@ xmn_late2   late      track4  vssa  vssa      sg13_lv_nmos w=0.5u  l=0.13u  as=0
 
 * main switch
 * Two fingers share one drain, which halves the drain junction on the top
-* plate. 8 um keeps the tracking time constant under 0.6 ns at slow_hot and
+* plate. 8 um keeps the tracking time constant near 0.6 ns at slow_hot and
 * C_P/C_T under 3.7% at fast_hot.
 xmain_p     topp  gate_p  inp  vssa  sg13_lv_nmos w=8u  l=0.13u  ng=2  as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
