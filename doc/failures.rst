@@ -220,3 +220,25 @@ its fix. Figures are from the schematic unless a line says otherwise.
        C_P/C_T worse (4.41 and 4.77%).
      - Their plates coupled to the top-plate tracks.
      - Reverted.
+   * - With the drawn sampler, C_P/C_T rose to 4.32% at typ and 4.59% at
+       fast_hot against 4%.
+     - The 7 fF cancellation capacitors and about 11 fF of top-plate
+       wiring a side replaced the schematic's 1 fF stub.
+     - The switch went from 10 um in one finger to 8 um in two fingers
+       sharing one drain, the cancellation capacitors shrank to 5.6 fF,
+       and each output leaves its drain by a via stack with its
+       cancellation capacitor directly above: 2.0 fF of top-plate wiring,
+       3.38% at typ and 3.64% at fast_hot.
+   * - The first two-finger switch left its gates unconnected, and LVS
+       failed.
+     - The total width was used as the finger height.
+     - The finger height is the width over two.
+   * - The poly bar joining the two fingers gave DRC Gat.b notches.
+     - It was thinner than the contact's poly pad.
+     - The bar is 0.36 um tall.
+   * - Gates crossing the sampler on Metal3 channel tracks carried about
+       29 fF each, and ON coupled 5.4 fF into gate_p but 0.3 fF into
+       gate_n, a held offset of 0.3 to 0.55 mV.
+     - The tracks ran beside ON and LATE.
+     - The gates cross on nested Metal5 loops above the gate channel:
+       23 fF each and an offset near 0.1 mV.
