@@ -145,18 +145,17 @@ set devices = ( $devices  {$c}straight {$c}chopen1 vssa  {$c}straight {$c}chop2 
 set devices = ( $devices  {$c}crossed_mid {$c}chopen1 vdda  {$c}crossed {$c}chop1 {$c}crossed_mid )
 set devices = ( $devices  {$c}crossed {$c}chopen1 vssa  {$c}crossed {$c}chop1 vssa )
 foreach phase straight crossed
-  set p = {$c}xphase_{$phase}.
-  set devices = ( $devices  {$p}stage1 {$c}$phase vdda  {$p}stage1 {$c}$phase vssa )
-  set devices = ( $devices  {$p}stage2 {$p}stage1 vdda  {$p}stage2 {$p}stage1 vssa )
-  set devices = ( $devices  {$p}stage4 {$c}off_$phase vdda  {$p}stage4 {$c}off_$phase vssa )
-  set devices = ( $devices  {$c}off_$phase {$p}stage2 vdda  {$c}off_$phase {$p}stage2 vssa )
-  set devices = ( $devices  {$p}on_mid {$p}stage1 vdda  {$c}on_$phase {$c}off_$phase {$p}on_mid )
-  set devices = ( $devices  {$c}on_$phase {$p}stage1 vssa  {$c}on_$phase {$c}off_$phase vssa )
-  set devices = ( $devices  {$p}late_mid {$p}stage2 vdda  {$c}late_$phase {$p}stage4 {$p}late_mid )
-  set devices = ( $devices  {$c}late_$phase {$p}stage2 vssa  {$c}late_$phase {$p}stage4 vssa )
+  set devices = ( $devices  {$c}stage1_$phase {$c}$phase vdda  {$c}stage1_$phase {$c}$phase vssa )
+  set devices = ( $devices  {$c}stage2_$phase {$c}stage1_$phase vdda  {$c}stage2_$phase {$c}stage1_$phase vssa )
+  set devices = ( $devices  {$c}stage4_$phase {$c}off_$phase vdda  {$c}stage4_$phase {$c}off_$phase vssa )
+  set devices = ( $devices  {$c}off_$phase {$c}stage2_$phase vdda  {$c}off_$phase {$c}stage2_$phase vssa )
+  set devices = ( $devices  {$c}on_mid_$phase {$c}stage1_$phase vdda  {$c}on_$phase {$c}off_$phase {$c}on_mid_$phase )
+  set devices = ( $devices  {$c}on_$phase {$c}stage1_$phase vssa  {$c}on_$phase {$c}off_$phase vssa )
+  set devices = ( $devices  {$c}late_mid_$phase {$c}stage2_$phase vdda  {$c}late_$phase {$c}stage4_$phase {$c}late_mid_$phase )
+  set devices = ( $devices  {$c}late_$phase {$c}stage2_$phase vssa  {$c}late_$phase {$c}stage4_$phase vssa )
 end
 
-* chopper switches: instance, input, output and phase
+* chopper switches: suffix, input, output and phase
 set switches = ( pp inr_p chop_p straight  nn inr_n chop_n straight )
 set switches = ( $switches  pn inr_p chop_n crossed  np inr_n chop_p crossed )
 let k = 1
@@ -164,20 +163,22 @@ while k < 16
   let k1 = k + 1
   let k2 = k + 2
   let k3 = k + 3
-  set w = {$c}xswitch_$switches[$&k].
+  set w = $switches[$&k]
   set in = {$a}$switches[$&k1]
   set out = {$a}$switches[$&k2]
   set phase = $switches[$&k3]
-  set devices = ( $devices  $out {$w}gate $in  $out {$c}off_$phase $in )
-  set devices = ( $devices  vdda {$w}gate {$w}boost_top )
-  set devices = ( $devices  {$w}boost_bottom {$c}late_$phase vssa )
-  set devices = ( $devices  {$w}gate {$w}pull {$w}boost_top )
-  set devices = ( $devices  {$w}boost_bottom {$w}gate $in )
-  set devices = ( $devices  {$w}pull {$c}on_$phase {$w}boost_bottom )
-  set devices = ( $devices  {$w}pull {$w}gate {$w}boost_bottom )
-  set devices = ( $devices  {$w}pull {$c}on_$phase vdda )
-  set devices = ( $devices  {$w}gate vdda {$w}discharge )
-  set devices = ( $devices  {$w}discharge {$c}off_$phase vssa )
+  set devices = ( $devices  $out {$c}gate_$w $in  $out {$c}off_$phase $in )
+  set devices = ( $devices  vdda {$c}gate_$w {$c}boost_top_$w )
+  set devices = ( $devices  {$c}boost_bottom_$w {$c}late_$phase vssa )
+  set devices = ( $devices  {$c}gate_$w {$c}pull_$w {$c}boost_top_$w )
+  set devices = ( $devices  {$c}boost_bottom_$w {$c}gate_$w $in )
+  set devices = ( $devices  {$c}pull_$w {$c}on_$phase {$c}boost_bottom_$w )
+  set devices = ( $devices  {$c}pull_$w {$c}gate_$w {$c}boost_bottom_$w )
+  set devices = ( $devices  {$c}pull_$w {$c}on_$phase vdda )
+  set devices = ( $devices  {$c}gate_$w {$c}boost_top_$w {$c}mid_$w )
+  set devices = ( $devices  {$c}mid_$w vdda {$c}discharge_$w )
+  set devices = ( $devices  {$c}discharge_$w {$c}off_$phase vssa )
+  set devices = ( $devices  {$c}discharge_$w {$c}off_$phase vdda )
   let k = k + 4
 end
 

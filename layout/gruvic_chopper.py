@@ -23,7 +23,7 @@ cell = kit.Cell("gruvic_chopper")
 # Floor plan, um
 # ==============================================================================
 
-COLUMN = 31.0           # width of one gate column
+COLUMN = 37.4           # width of one gate column
 GAP = 3.0               # between the inner columns, on the axis
 EDGE = COLUMN * 2 + GAP / 2
 STRAP = EDGE + 1.5      # supply straps on Metal4 at x = -STRAP and +STRAP
@@ -35,13 +35,13 @@ GATE_ROW = 0.0
 OUT_Y, IN_Y = -1.4, -3.2
 WIDE = 1.2
 GATE_DOWN = {"vssa": -4.6, "vdda": -5.4, "boost_top": -6.2, "boost_bottom": -7.0,
-             "gate": -7.8, "pull": -8.6, "discharge": -9.4}
+             "gate": -7.8, "pull": -8.6, "discharge": -9.4, "mid": -10.2}
 
 # input lanes, each input on the lower lane on its own side
 LANE_HIGH, LANE_LOW, LANE_WIDTH = -12.0, -15.0, 2.0
 
 # tracks above the gate row
-GATE_UP = {"gate": 6.8, "pull": 7.6, "vdda": 8.4}
+GATE_UP = {"boost_top": 6.0, "gate": 6.8, "pull": 7.6, "vdda": 8.4}
 CONTROL = {"on_straight": 9.6, "off_straight": 10.4, "late_straight": 11.2,
            "on_crossed": 12.0, "off_crossed": 12.8, "late_crossed": 13.6}
 
@@ -221,7 +221,8 @@ for suffix, frame, input_net, output_net, pair, lane in COLUMNS:
     local["in"] = (f"in_{suffix}", IN_Y, WIDE)
     above = {"gate": (f"gate_{suffix}", GATE_UP["gate"], TRACK_WIDTH),
              "pull": (f"pull_{suffix}", GATE_UP["pull"], TRACK_WIDTH),
-             "vdda": ("vdda_cascodes", GATE_UP["vdda"], TRACK_WIDTH)}
+             "vdda": ("vdda_cascodes", GATE_UP["vdda"], TRACK_WIDTH),
+             "boost_top": (f"boost_top_{suffix}_gate", GATE_UP["boost_top"], TRACK_WIDTH)}
     for role in ("on", "off", "late"):
         name = f"{role}_{pair}"
         above[role] = (name, CONTROL[name], TRACK_WIDTH)
@@ -243,28 +244,30 @@ for suffix, frame, input_net, output_net, pair, lane in COLUMNS:
 
     tap(frame, 1.0, row, "ptap1", "vssa", local)
     slots = [
-        (9.0, "nmos", "1u", "boost_bottom", "late", "vssa"),       # ground
-        (10.6, "nmos", "2u", "boost_bottom", "gate", "in"),        # follow
-        (12.2, "nmos", "0.5u", "pull", "on", "boost_bottom"),      # kick
-        (13.8, "nmos", "0.5u", "pull", "gate", "boost_bottom"),    # keep
-        (15.4, "nmos", "2u", "gate", "vdda", "discharge"),         # cascode
-        (17.0, "nmos", "2u", "discharge", "off", "vssa"),          # off
-        (19.4, "pmos", "1u", "out", "off", "in"),                  # PMOS of the gate
-        (21.0, "pmos", "0.5u", "pull", "on", "vdda"),              # release
-        (26.5, "pmos", "1u", "vdda", "gate", "boost_top"),         # charge
-        (28.1, "pmos", "2u", "gate", "pull", "boost_top"),         # top
+        (9.0, "nmos", "1u", 1, "boost_bottom", "late", "vssa"),        # ground
+        (10.6, "nmos", "2u", 1, "boost_bottom", "gate", "in"),         # follow
+        (12.2, "nmos", "0.5u", 1, "pull", "on", "boost_bottom"),       # kick
+        (13.8, "nmos", "0.5u", 1, "pull", "gate", "boost_bottom"),     # keep
+        (15.4, "nmos", "6u", 4, "gate", "boost_top", "mid"),           # upper cascode
+        (18.6, "nmos", "6u", 4, "mid", "vdda", "discharge"),           # lower cascode
+        (21.8, "nmos", "2u", 1, "discharge", "off", "vssa"),           # off
+        (24.2, "pmos", "1u", 1, "out", "off", "in"),                   # PMOS of the gate
+        (25.8, "pmos", "0.5u", 1, "pull", "on", "vdda"),               # release
+        (27.4, "pmos", "2u", 1, "discharge", "off", "vdda"),           # keeper
+        (32.9, "pmos", "1u", 1, "vdda", "gate", "boost_top"),          # charge
+        (34.5, "pmos", "2u", 1, "gate", "pull", "boost_top"),          # top
     ]
-    for local_x, kind, w, drain, gate, source in slots:
-        device(frame, local_x, row, kind, w, drain, gate, source, local, above)
-    tap(frame, 22.6, row, "ntap1", "vdda", local)
-    tap(frame, 29.7, row, "ntap1", "boost_top", local)
-    well(frame, 19.4, 23.6, row, 1.0)
-    well(frame, 26.5, 30.7, row, 2.0)
+    for local_x, kind, w, fingers, drain, gate, source in slots:
+        device(frame, local_x, row, kind, w, drain, gate, source, local, above, ng=fingers)
+    tap(frame, 29.0, row, "ntap1", "vdda", local)
+    tap(frame, 36.1, row, "ntap1", "boost_top", local)
+    well(frame, 24.2, 30.0, row, 2.0)
+    well(frame, 32.9, 37.1, row, 2.0)
 
     # gate, pull and the cascode bias through the row
     link(frame, 8.2, "gate", local, above)
-    link(frame, 18.3, "pull", local, above)
-    link(frame, 24.9, "vdda", local, above)
+    link(frame, 23.1, "pull", local, above)
+    link(frame, 31.3, "vdda", local, above)
 
     # boost capacitor, bottom plate on Metal5 and top plate on TopMetal1
     cap_x = frame.x(CAP_X) - (CAP_SIZE if frame.sign < 0 else 0)
@@ -279,6 +282,11 @@ for suffix, frame, input_net, output_net, pair, lane in COLUMNS:
         cell.rect("Metal4", x - 0.3, y, x + 0.3, TAP_Y)
         cell.via("Metal3", "Metal4", x, y)
         tracks[(name, y, width)].append(x)
+
+    # the top plate also drops onto the upper cascode's gate track
+    name, y, width = above["boost_top"]
+    cell.via("Metal3", "Metal4", top_x, y)
+    tracks[(name, y, width)].append(top_x)
 
 # ==============================================================================
 # Input lanes and their crossing on the axis
