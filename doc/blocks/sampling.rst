@@ -16,21 +16,33 @@ Input chopper and bootstrapped sampler
 The chopper (``gruvic_chopper``) contains four transmission gates. The straight
 pair connects INP to OUTP and INN to OUTN while CHOP is low, and the crossed
 pair connects INP to OUTN and INN to OUTP while CHOP is high. Both pairs are
-off while CHOPEN is low. Each gate is a 44/0.13 um NMOS with a bootstrapped gate
-in parallel with a 1/0.13 um PMOS whose gate is grounded while the pair
-conducts. The bootstrap holds the NMOS gate near the input plus VDDA, which
-removes the dead band that plain gates show near 0.5 V at slow_cold.
+off while CHOPEN is low. Each gate is a 44/0.13 um NMOS in eight fingers with a
+bootstrapped gate, in parallel with a 1/0.13 um PMOS whose gate is grounded
+while the pair conducts. The bootstrap holds the NMOS gate near the input plus
+0.9 of VDDA, which removes the dead band that plain gates show near 0.5 V at
+slow_cold.
 
-Every gate has its own boost circuit, so there are four boost capacitors
-instead of one per input node steered to two gates. Only the enabled pair
-switches in a conversion, so the energy is the same as with shared capacitors.
-The separate circuits need no steering devices between boosted nodes, each is
-the sampler's boost circuit without its keeper, and a boosted node never
-reaches a gate that must stay off. The cost is two more capacitors and about fourteen more
-devices.
+Every gate has its own boost circuit with a 1.18 pF capacitor, so a boosted
+node never reaches a gate that must stay off and no steering devices are
+needed. Only the enabled pair switches in a conversion, so the energy is the
+same as with shared capacitors. The capacitors are refreshed while CHOPEN is
+low (100 ns of every conversion). The chopper opens 10 ns after the sampling
+instant, so neither its turn-off edge nor its charge injection reaches the
+held value.
 
-The boost capacitors are refreshed while CHOPEN is low (100 ns of every
-conversion).
+The gate is discharged through two cascodes in series above a 2/0.13 um
+pull-down. The lower cascode has its gate at VDDA, and a 2/0.13 um PMOS keeper
+holds its source at VDDA while the gate is boosted. The upper cascode has its
+gate on the boost capacitor's top plate, which follows the switch gate until
+the gate has fallen, so the boosted gate voltage is split between the two.
+A single cascode at VDDA saw 1.68 V drain to source at slow_cold, because its
+source falls by a threshold as soon as the pull-down turns on while the boost
+capacitor still holds the gate up. The keeper also precharges the gate
+through both cascodes at the turn-on edge.
+
+Both netlists are one flat subcircuit, so the inner nets of the schematic and
+of the extracted cell have the same names (``gate_pp``, ``boost_top_pn``,
+``stage1_straight``).
 
 1.2 Sampler
 -----------
@@ -55,7 +67,8 @@ differentially. The capacitor scales with the switch width and adds about
 1.3 Boost circuit
 -----------------
 
-Both cells use the same boost circuit. A PMOS whose gate is the switch gate
+The chopper and the sampler use the same boost circuit apart from the gate
+discharge, which section 1.1 gives for the chopper. A PMOS whose gate is the switch gate
 charges the capacitor top plate to VDDA, and an NMOS grounds its bottom plate.
 While the switch conducts, a PMOS connects the top plate to the gate and an
 NMOS follower connects the bottom plate to the input. A cascode NMOS with its
@@ -109,10 +122,10 @@ gate-to-channel voltage, which is the gate-source voltage of at most 1.38 V.
 The n+ junctions on the boosted gate (cascode drain) see up to 2.3 V to the
 substrate, far below the junction breakdown of 12 V.
 
-The chopper's own cascode sees up to 1.89 V drain to source, and its kick and
-release devices up to 1.70 V, because its pull-down drives the cascode source
-to ground while the gate is still boosted. The row that holds every chopper
-and sampler device to 1.65 V is therefore not met until the chopper is mended.
+The largest chopper value is 1.51 V, the gate-drain voltage of a boosted
+device at ff_cold_fast_rc. The chopper's lower cascode sees at most 1.30 V and
+its upper one 0.87 V drain to source. The row device_voltage holds every
+chopper and sampler device to 1.65 V at every corner.
 
 2. Ports
 ========
@@ -151,9 +164,12 @@ NOR gates on VDDA.
 ========================  ===================  ======================================
 device                    size                 reason
 ========================  ===================  ======================================
-chopper NMOS              44/0.13 um           about 30 ohm at slow_hot
+chopper NMOS              44/0.13 um, ng=8     about 30 ohm at slow_hot
 chopper PMOS              1/0.13 um            small, trims the top of the swing
 chopper boost capacitor   28 x 28 um, 1.18 pF  about 0.9 of VDDA on the gate
+chopper cascodes          two of 6/0.13 um     split the boosted gate voltage
+chopper gate pull-down    2/0.13 um            weak against the cascodes
+chopper keeper            2/0.13 um PMOS       holds and precharges the cascode source
 sampler NMOS              8/0.13 um, ng=2      C_P/C_T against the time constant
 sampler boost capacitor   20 x 20 um, 600 fF   about 0.9 of VDDA on the gate
 sampler cascode           12/0.13 um           strong against the pull-down
@@ -164,6 +180,20 @@ cancellation capacitor    1.88 um, 5.6 fF      cancels the overlap feedthrough
 
 4. Layout
 =========
+
+The chopper is drawn by ``layout/gruvic_chopper.py`` (158.2 x 78.6 um,
+12435 um2) as four gate columns of 37.4 um in a row, each with its 28 x 28 um
+boost capacitor above it. The straight and crossed gates into OUTP form the
+left half, and the right half is their mirror image into OUTN, so both
+outputs see the same wires, crossings and neighbours. The inputs run on two
+Metal3 lanes below the columns and change lanes once on the axis, where INN
+passes over INP on Metal4. The enable sequencers are mirror images on either
+side of the input buffers, in one logic row centred on the axis. Each main
+NMOS is drawn as eight fingers of 5.5 um, and the schematic states the same
+eight fingers, because the model makes one 44 um finger about 28% stronger
+at slow_cold than the drawn device. Wire resistance is not extracted. By
+hand, at 0.088 ohm a square on Metal3, the input lane to the far gate adds
+about 2.9 ohm and the output track from the far gate about 2 ohm.
 
 The sampler is drawn by ``layout/gruvic_sampler.py`` as one row of devices
 (92.5 x 59.8 um, 5528 um2). The P switch is on the left, the N switch is its
