@@ -242,3 +242,26 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - The tracks ran beside ON and LATE.
      - The gates cross on nested Metal5 loops above the gate channel:
        23 fF each and an offset near 0.1 mV.
+   * - With the sampler's gate discharge carried over, the chopper's
+       cascode still saw 1.68 V drain to source at slow_cold (1.63 V with a
+       0.5 um pull-down).
+     - The cascode source falls by a threshold within 50 ps of the
+       pull-down turning on, while the 1.18 pF boost capacitor still holds
+       the gate at 2.13 V.
+     - Two 6 um cascodes in series, the upper one gated by the boost
+       capacitor's top plate, which split the boosted gate voltage: 1.19 to
+       1.30 V.
+   * - The sampler bench stopped with an ngspice error once the drawn
+       chopper was simulated.
+     - The extracted chopper's inner nets were named xswitch_pp_gate where
+       the hierarchical schematic had xswitch_pp.gate.
+     - The chopper's schematic is one flat subcircuit, so both netlists
+       share the names.
+   * - The 32-sample ramp at typ gave a gain error of 6.05% and a code error
+       of 1.13 LSB on an intermediate netlist (the first cut's sampler
+       schematic with the drawn chopper and comparator).
+     - Not traced. That sampler still had the feedthrough error of V1 in
+       the design review.
+     - With the mended, drawn sampler the same ramp gives 4.88% and
+       0.69 LSB, with the hierarchical and the flat chopper alike (same 32
+       codes).
