@@ -260,29 +260,34 @@ offset range, mV            -4.6 to 6.6     -5.0 to 7.9
 energy a comparison, pJ     0.218 to 0.219  0.257 to 0.265  0.295
 ==========================  ==============  ==============  ==============
 
-The nominal offset lies within one search step of zero (0.039 mV) at every
-corner that was run, which shows that the drawn halves match. At fast_hot
+The nominal offset lay within one search step of zero (0.039 mV) at every
+corner that was run with the sampler's first drawing, which shows that the
+drawn halves match. The testbench's offset includes the sampler's held
+offset, which its second drawing moved to about -0.1 mV, and the crossed
+corners below then read 0.117 mV at most of them. At fast_hot
 the nominal devices give 0.44 ns and 0.42 pJ. At slow_cold the nominal devices
 give 1.04 ns on the extracted cell against 1.00 ns on the schematic, so the
 wiring of the drawn cell adds about 0.04 ns there.
 
 The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
-each with the nominal devices (``signoff sim
-signoff/crossed/gruvic_crossed.toml comparator --samples 0 --corner ...``).
-Their figures are given in the following table.
+each with the nominal devices by ``make crossed`` (extracted comparator and
+sampler, DAC schematic), after the sampler's second pass. Their figures are
+given in the following table. Passives follow the process (bcs for ff,
+wcs for ss) except where the name says otherwise, and are typical for fs
+and sf.
 
 ================  =======  =======  ======  ===========  ===========  ==========
 corner            process  VDDA, V  T, C    offset, mV   decision,    energy, pJ
                                                          ns
 ================  =======  =======  ======  ===========  ===========  ==========
-ff_low_hot        ff       1.08     125     0.039        0.58         0.280
-ff_cold_fast_rc   ff       1.32     -40     -0.039       0.39         0.364
-fs_low_cold       fs       1.08     -40     0.039        0.75         0.230
-sf_low_cold       sf       1.08     -40     0.039        0.75         0.225
-fs_high_hot       fs       1.32     125     0.039        0.53         0.399
-sf_high_hot       sf       1.32     125     -0.039       0.53         0.392
-ss_cold_fast_rc   ss       1.08     -40     0.039        1.00         0.216
-ff_hot_slow_rc    ff       1.32     125     0.039        0.44         0.426
+ff_low_hot        ff       1.08     125     0.117        0.58         0.281     
+ff_cold_fast_rc   ff       1.32     -40     0.117        0.39         0.363     
+fs_low_cold       fs       1.08     -40     0.117        0.77         0.232     
+sf_low_cold       sf       1.08     -40     0.117        0.77         0.227     
+fs_high_hot       fs       1.32     125     0.117        0.54         0.401     
+sf_high_hot       sf       1.32     125     0.117        0.54         0.393     
+ss_cold_fast_rc   ss       1.08     -40     -0.039       1.14         0.222     
+ff_hot_slow_rc    ff       1.32     125     0.195        0.44         0.426     
 ================  =======  =======  ======  ===========  ===========  ==========
 
 A run of the testbench on the extracted cell takes about 20 s of CPU time

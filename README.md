@@ -17,32 +17,33 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run signoff/gruvic.toml` whole), with the comparator at 30 mismatch samples a corner. All of them are from the schematic, with estimated wire loads. The sign-off verdict of that run is SIGNOFF OPEN: every failing item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), with the comparator at 30 mismatch samples a corner. The chopper, the sampler and the comparator are drawn, and every bench simulates their extracted layouts (capacitance only) in both channels. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads. The source column says which. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
-| row | limit | typ | slow_cold | slow_hot | fast_hot | status |
-|---|---|---|---|---|---|---|
-| comparator.decision_ns, worst of 30 samples | at most 3 ns | 0.567 | 0.949 | 0.919 | 0.433 | met on the schematic; the specification asks for the extracted layout, not drawn yet |
-| comparator.offset_mv, sigma of 30 samples | at most 6 mV | 3.58 | 3.93 | 4.65 | 3.88 | met on the schematic; extracted layout not drawn yet |
-| sampler.settle_error_mv | at most 3 mV | 0.0003 | 0.0002 | 0.0008 | 0.0037 | met |
-| converter.code_error_lsb, ramp and 4.69 MHz sine | at most 1 LSB | 0.75 | | | | met |
-| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 40.3 | | | | met |
-| agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.58 | 0.50 | 0.78 | 0.57 | met |
-| agreement.model_diff_lsb | at most 1 LSB | | | | | open: the model is not built yet |
-| model.sndr_db, spur_dc, spur_sine, sndr_single_db | | | | | | open: the model is not built yet |
-| logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | met |
-| logic.failures, flow.worst_slack_ns, flow.route_violations | | | | | | open: model bench and flow not built yet |
-| converter.full_scale_vpp (project) | at least 1.6 Vpp | 1.547 | | | | unmet, listed in `signoff/pending` |
-| converter.mode_errors (project) | 0 | 0 | | | | met |
-| cdac.cp_ratio_pct (project) | at most 4% | 3.14 | 2.92 | 2.91 | 3.41 | met |
-| cdac.settle_error_lsb (project) | at most 0.1 LSB | 0.0005 | 0.016 | 0.0015 | 0.0009 | met |
+| row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
+|---|---|---|---|---|---|---|---|
+@@ROWS@@
 
-Further figures of the same runs: the converter's gain error is 3.4% at typ (1.547 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.65 LSB, and the tracking time constant of the sampling path varies by 0.021, 0.047, 0.037 and 0.010 ns over the input swing at the four corners. The comparator draws 0.31 pJ a comparison at typ, against 0.25 pJ planned.
+@@FURTHER@@
 
-![Codes of the converter record at typical, from the schematic](doc/plots/converter_codes.png)
+![Codes of the converter record at typical, drawn cells extracted](doc/plots/converter_codes.png)
 
-The plot shows the codes of the converter record at typ (schematic, the converter bench at typ, which `make converter` runs) with the dither taken out. The errors of the ramp and the dc level are against the ramp's fitted line, and those of the sine against its own four-parameter fit, which takes up the sampling path's tracking delay.
+The plot shows the codes of the converter record at typ (the converter bench, drawn cells extracted, which `make converter` runs) with the dither taken out. The errors of the ramp and the dc level are against the ramp's fitted line, and those of the sine against its own four-parameter fit, which takes up the sampling path's tracking delay.
 
-### 1.1 Timing
+### 1.1 Drawn cells
+
+Three cells are drawn by klayout.db scripts in `layout/` from the kit's PCells and checked by their own configurations of kind analog, each with one row on the cell alone at typ, slow_cold and fast_hot. The figures below come from the same CI run.
+
+| cell | area | extracted wiring | DRC, LVS | own row | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+@@CELLS@@
+
+The comparator's input pair and both latch pairs are common centroids (A B B A | B A A B between dummies), and its right half is the mirror image of its left. The chopper's four gates and the sampler's two switches are placed as mirror images about the cell's axis. The planted layout fault wires the comparator's output inverters to the wrong track, and the comparator's LVS catches it.
+
+| chopper | sampler | comparator |
+|---|---|---|
+| ![chopper](doc/plots/gruvic_chopper_layout.png) | ![sampler](doc/plots/gruvic_sampler_layout.png) | ![comparator](doc/plots/gruvic_comparator_layout.png) |
+
+### 1.2 Timing
 
 Each channel follows the cycle schedule below, from the 100 MHz clock. Channel B runs the same schedule 10 cycles later, so each channel's chopper turns on, and its DAC returns to reset, while the other channel holds.
 
@@ -64,27 +65,28 @@ Two commands do all set-up and work, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make converter` | main job: builds the control logic for ngspice, runs the whole converter on transistors at typical (64-sample ramp, 32-sample 4.69 MHz sine, MODE change) and plots its codes to `build/converter_codes.png` |
+| `make converter` | main job: builds the control logic for ngspice and the drawn cells, runs the whole converter on transistors at typical (64-sample ramp, 32-sample 4.69 MHz sine, MODE change), prints its figures and plots its codes to `build/converter_codes.png`. It fails only when the run gives no figures; rows are judged by `signoff run` |
 | `make test` | lints the RTL and runs the measurement code's tests (`pytest`) |
 
-`make signoff` runs the project's sign-off, `signoff run signoff/gruvic.toml`, which CI runs whole through `.ci/run`.
+`make signoff` runs `signoff run signoff/gruvic.toml`, and CI runs every configuration in `signoff/` whole through `.ci/run`. `make layout` builds the drawn cells' GDS into `build/gds/`, and `make crossed` runs the sampler, DAC and comparator benches once at the eight crossed corners of `signoff/crossed/gruvic_crossed.toml`, outside CI.
 
 ### 2.1 Tools
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 PDK in `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and every open item is listed in `signoff/pending` with its figure and reason.
+The project needs these tools on the PATH: `signoff` (the project's sign-off, which runs KLayout's DRC decks, Magic and Netgen for it), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, `flock`, Python 3 with the packages in `requirements.txt`, the Python with KLayout's `klayout.db` module in `$PYTHON_EXE`, and the IHP SG13G2 PDK in `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then the last line of `signoff/gruvic.toml`'s run is `SIGNOFF OPEN`, and every open item is listed in `signoff/pending` with its figure and reason.
 
 ## 3. Layout of the project
 
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a cell: `gruvic_chopper`, `gruvic_sampler`, `gruvic_cdac`, `gruvic_comparator`, and the levels above, `gruvic_channel` and `gruvic_adc` |
+| `layout/` | one klayout.db script a drawn cell, and `kit.py`, which loads the kit's PCells |
 | `rtl/` | control logic, `gruvic_control` and its per-channel `gruvic_sar` |
 | `benches/` | ngspice decks, and the shim that packs the logic into vectors for d_cosim |
-| `gruvic/` | measurement code: VCD reader, code check, decision time, plot |
+| `gruvic/` | measurement code: VCD reader, code check, decision time, record runner, plot |
 | `tb/` | reset test of the logic in Icarus |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
-| `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, and `pending` |
-| `doc/` | block notes, the design review table and the failure log |
+| `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, one configuration a drawn cell, `pending`, and `crossed/` with the crossed corners |
+| `doc/` | block notes, the design review table, the failure log and the plots |
 
 ## 4. Run time
 
