@@ -147,6 +147,24 @@ sequence_lsb            -21.82    -21.86     -21.86    -21.76
 vref_energy_pj          1.00      1.09       1.09      0.91
 ======================  ========  =========  ========  ========
 
+The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
+each by ``make crossed``, with the DAC schematic and the sampler and
+comparator extracted as its load. Every figure holds its row.
+
+================  ==========  ==========  ==========  ==========
+corner            weight6     cp_ratio    settle      VREF energy
+                  LSB         %           LSB         pJ
+================  ==========  ==========  ==========  ==========
+ff_low_hot        61.75       3.65        0.0008      0.91
+ff_cold_fast_rc   61.74       3.65        0.0004      0.91
+fs_low_cold       61.90       3.40        0.0007      1.00
+sf_low_cold       61.90       3.39        0.0004      1.00
+fs_high_hot       61.91       3.38        0.0005      1.00
+sf_high_hot       61.91       3.37        0.0004      1.00
+ss_cold_fast_rc   61.76       3.64        0.0021      0.91
+ff_hot_slow_rc    62.03       3.17        0.0005      1.09
+================  ==========  ==========  ==========  ==========
+
 Under mismatch, ten samples at typ with every half-unit drawn on its own
 (``signoff sim signoff/gruvic.toml cdac --corner typ --samples 10``, schematic)
 give the weight sigmas and worst errors below. The worst binary weight error,

@@ -280,14 +280,14 @@ and sf.
 corner            process  VDDA, V  T, C    offset, mV   decision,    energy, pJ
                                                          ns
 ================  =======  =======  ======  ===========  ===========  ==========
-ff_low_hot        ff       1.08     125     0.117        0.58         0.281     
-ff_cold_fast_rc   ff       1.32     -40     0.117        0.39         0.363     
-fs_low_cold       fs       1.08     -40     0.117        0.77         0.232     
-sf_low_cold       sf       1.08     -40     0.117        0.77         0.227     
-fs_high_hot       fs       1.32     125     0.117        0.54         0.401     
-sf_high_hot       sf       1.32     125     0.117        0.54         0.393     
-ss_cold_fast_rc   ss       1.08     -40     -0.039       1.14         0.222     
-ff_hot_slow_rc    ff       1.32     125     0.195        0.44         0.426     
+ff_low_hot        ff       1.08     125     0.117        0.58         0.281
+ff_cold_fast_rc   ff       1.32     -40     0.117        0.39         0.363
+fs_low_cold       fs       1.08     -40     0.117        0.77         0.232
+sf_low_cold       sf       1.08     -40     0.117        0.77         0.227
+fs_high_hot       fs       1.32     125     0.117        0.54         0.401
+sf_high_hot       sf       1.32     125     0.117        0.54         0.393
+ss_cold_fast_rc   ss       1.08     -40     -0.039       1.14         0.222
+ff_hot_slow_rc    ff       1.32     125     0.195        0.44         0.426
 ================  =======  =======  ======  ===========  ===========  ==========
 
 A run of the testbench on the extracted cell takes about 20 s of CPU time
