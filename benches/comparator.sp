@@ -20,9 +20,12 @@ xdut   topp topn clk outp outn vdda vssa gruvic_comparator
 * schedule
 *------------------------------------------------------------------------------
 * Fourteen 10 ns cycles after power-up: ten search steps, then a preset at
-* -100 mV, the trial 3 mV above the offset, a preset at +100 mV and the
+* -30 mV, the trial 3 mV above the offset, a preset at +30 mV and the
 * trial 3 mV below it. In each cycle the source takes its new level at the
-* start, TRACK is high from 0.2 to 3.9 ns, and CLK is high from 5 to 10 ns.
+* start, TRACK is high from 2 ns before it to 2.5 ns into it, and CLK is
+* high from 5 to 10 ns. TRACK leads the cycle because the sampler's gate
+* rises 2.3 ns and falls 1.3 ns after TRACK at slow_cold; it is then fully
+* on for 3.5 ns of each cycle and off well before CLK rises.
 .param t0=20n
 .param period=10n
 .param edge=0.1n
@@ -30,7 +33,7 @@ xdut   topp topn clk outp outn vdda vssa gruvic_comparator
 .param span=80m
 .param lsb={span/1024}
 .param overdrive=3m
-.param preset=0.1
+.param preset=30m
 
 *------------------------------------------------------------------------------
 * supplies
@@ -135,13 +138,13 @@ xrinn  rinn inn_r vssa rsil w=2u l=13u
 
 * sampler and DAC as in the channel, the DAC in its reset state
 * They have a supply of their own, to keep their current out of energy_pj.
-* TRACK stays low for the first 20 ns, while the boost capacitors charge.
+* TRACK stays low for the first 18 ns, while the boost capacitors charge.
 xsamp  inp_r inn_r topp topn track vddf vssa gruvic_sampler
 xdac   topp topn ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl vddf vref vssa gruvic_cdac
 vddf   vddf vssa pwl(0 0 0.5n {vdd})
 vctl   ctl vssa 0
 vref   vref vssa pwl(0 0 0.5n {vref})
-vtrack tracks vssa pulse(0 {vdd} {t0+0.2n} {edge} {edge} 3.6n {period})
+vtrack tracks vssa pulse(0 {vdd} {t0-2n} {edge} {edge} 4.4n {period})
 rtrack tracks track 200
 
 *------------------------------------------------------------------------------
