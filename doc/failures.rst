@@ -265,3 +265,14 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - With the mended, drawn sampler the same ramp gives 4.88% and
        0.69 LSB, with the hierarchical and the flat chopper alike (same 32
        codes).
+   * - Every decision trial of the comparator bench at slow_cold and
+       slow_hot was unresolved after the sampler's second pass.
+     - The sampler's gate rises 2.3 ns and falls 1.3 ns after TRACK at
+       slow_cold, so with TRACK from 0.2 to 3.9 ns into each 10 ns cycle it
+       still conducted when CLK rose at 5 ns, and the held value lagged the
+       -100 mV preset by about 4 mV, more than the 3 mV overdrive.
+     - TRACK rises 2 ns before each cycle and falls 2.5 ns into it, and the
+       presets are -30 and +30 mV. The sampler is then on for about 3.5 ns
+       and off before CLK. In the converter the sampler tracks for 90 ns and
+       the first comparison comes 15 ns after TRACK falls, so the product
+       is not affected.

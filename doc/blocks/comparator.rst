@@ -201,10 +201,18 @@ every bit must lie within 0.1 of a rail, and the code must not sit at either
 end of the range. Otherwise the testbench prints ``offset_mv = unresolved``,
 which fails the row.
 
-The last four cycles are the decision trials. A comparison at -100 mV presets
+The last four cycles are the decision trials. A comparison at -30 mV presets
 the SR latch, the input is placed 3 mV above the found offset, a comparison
-at +100 mV presets the latch the other way, and the input is placed 3 mV
-below the offset. ``gruvic.decision`` reads ``trials.txt`` and times each
+at +30 mV presets the latch the other way, and the input is placed 3 mV
+below the offset.
+
+TRACK rises 2 ns before each cycle and falls 2.5 ns into it. The sampler's
+gate rises about 2.3 ns after TRACK and falls about 1.3 ns after it at
+slow_cold, so the sampler conducts fully for about 3.5 ns of each cycle and
+is off before CLK rises at 5 ns. With TRACK from 0.2 to 3.9 ns into the
+cycle, as first built, the gate was still up when CLK rose at slow_cold and
+slow_hot, the held value lagged a 100 mV preset by about 4 mV, and every
+trial at those corners was unresolved. ``gruvic.decision`` reads ``trials.txt`` and times each
 trial from CLK crossing half the supply at the pin to the later of two
 events: the StrongARM outputs separating by half the supply, or OUTP
 crossing half the supply towards the expected answer. A marker source in the
