@@ -311,6 +311,15 @@ the shared logic and its wiring, which the calibration removes.
 6. Special cases
 ================
 
+The switch gate rises about 2.3 ns after TRACK and falls to 0.3 V about
+1.3 ns after it at slow_cold (a hand run of one comparator-bench sample,
+extracted sampler, gate probed). The sampling instant therefore lags the
+falling edge of TRACK by about 1.3 ns at that corner. Both channels carry the
+same delay less their mismatch, and the first comparison comes 15 ns after
+TRACK falls, so the converter's timing is not affected. The comparator
+bench, whose cycles are 10 ns, raises TRACK 2 ns ahead of each cycle for
+this reason.
+
 Settling is not what limits the held value, because 90 ns is more than 150
 time constants at every corner. What remains is the switch's charge
 injection and feedthrough after cancellation, about 0.05% of the input, and
