@@ -276,3 +276,17 @@ its fix. Figures are from the schematic unless a line says otherwise.
        and off before CLK. In the converter the sampler tracks for 90 ns and
        the first comparison comes 15 ns after TRACK falls, so the product
        is not affected.
+   * - The converter's clipping level stays below the specification's
+       1.6 Vpp (project row full_scale).
+     - Top-plate sampling with the 0.8 V reference scales every DAC step by
+       C_sw/(C_sw + C_fixed + C_P), where C_sw is the switched array, C_fixed
+       the dummy half-units and the dither capacitors, and C_P the top-plate
+       parasitic. 1.6 Vpp needs C_fixed and C_P both zero.
+     - Attempts so far, each a converter record at typ: the first cut with
+       the 2 x 2 um half-unit and schematic cells, C_P/C_T 3.1%, gave
+       1.547 Vpp; the drawn sampler of the first pass raised C_P/C_T to
+       4.3% (DAC bench, not run in the converter); the sampler's second
+       pass, with its outputs leaving by via stacks and a narrower switch,
+       brought C_P/C_T to 3.38%, and the record with every drawn cell
+       extracted gave 1.541 Vpp. The row stays in signoff/pending with its
+       best figure.
