@@ -251,22 +251,26 @@ slow_cold     4         -3.945, -3.555         0.938, 0.985
 ==========
 
 Every figure in this section comes from the extracted cell (Magic,
-capacitance only) in ``benches/comparator.sp``, with the sampler and the DAC
-as schematics. The specification's limits are 3 ns for the decision time and
-6 mV for the offset sigma, at every corner. The mismatch figures below come
-from ``signoff sim signoff/gruvic.toml comparator --corner slow_cold`` and
-``--corner slow_hot``, 30 samples each, and the nominal ones from the same
-command with ``--samples 0``.
+capacitance only) in ``benches/comparator.sp``, with the sampler extracted
+and the DAC schematic. The specification's limits are 3 ns for the decision
+time and 6 mV for the offset sigma, at every corner. The mismatch figures
+below come from the clean CI run (``signoff run signoff/gruvic.toml``), 30
+samples at each corner, after the sampler's second drawing and with TRACK
+leading each cycle.
 
-==========================  ==============  ==============  ==============
-figure                      slow_cold,      slow_hot,       typ, nominal
-                            30 samples      30 samples      devices
-==========================  ==============  ==============  ==============
-decision time, worst, ns    1.07            1.09            0.59
-offset sigma, mV            2.84            3.24            (offset 0.04)
-offset range, mV            -4.6 to 6.6     -5.0 to 7.9
-energy a comparison, pJ     0.218 to 0.219  0.257 to 0.265  0.295
-==========================  ==============  ==============  ==============
+==========================  ========  =========  ========  ========
+figure                      typ       slow_cold  slow_hot  fast_hot
+==========================  ========  =========  ========  ========
+decision time, worst, ns    0.598     1.021      0.960     0.448
+offset sigma, mV            2.98      2.88       3.29      3.23
+==========================  ========  =========  ========  ========
+
+Before the sampler's second drawing, 30 samples at slow_cold gave a worst
+decision time of 1.07 ns and an offset sigma of 2.84 mV (offsets -4.6 to
+6.6 mV, 0.218 to 0.219 pJ), and at slow_hot 1.09 ns and 3.24 mV (-5.0 to
+7.9 mV, 0.257 to 0.265 pJ), from ``signoff sim`` of the same testbench with
+TRACK from 0.2 to 3.9 ns into each cycle. The nominal devices at typ gave
+0.59 ns and 0.295 pJ.
 
 The nominal offset lay within one search step of zero (0.039 mV) at every
 corner that was run with the sampler's first drawing, which shows that the

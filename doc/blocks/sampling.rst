@@ -273,27 +273,28 @@ The tracking time constant is taken as the lag of the top plate behind a
 direction of all four chopper paths. The spread is the largest difference
 within one path.
 
-Every figure below comes from ``signoff sim`` runs of the sampler bench with
-the extracted sampler and comparator and the schematic chopper and DAC, one
-run a corner of the crossed configuration (the four locked corners and eight
-crossed ones). Each run took 88 s to 125 s of CPU time.
+Every figure below comes from the sampler bench with the chopper, the
+sampler and the comparator extracted and the DAC schematic: the four locked
+corners from the CI run of ``signoff run signoff/gruvic.toml``, and the
+eight crossed ones from ``make crossed``. Each run took about 1.5 to 3.5
+minutes of CPU time, the longer ones with eight runs side by side.
 
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
 corner              held    offset  gain     residue  spread   tau      sampler  chopper  VDDA
                     mV      mV      %        mV       ns       ns       V        V        pJ
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
-typ                 0.24    -0.09   0.019    0.028    0.044    0.376    1.52     1.86     1.02
-slow_cold           0.36    -0.07   0.036    0.034    0.108    0.522    1.56     1.85     0.80
-slow_hot            0.34    -0.07   0.033    0.029    0.084    0.605    1.47     1.79     0.83
-fast_hot            0.15    -0.12   -0.002   0.041    0.021    0.341    1.42     1.85     1.69
-ff_low_hot          0.27    -0.08   -0.022   0.046    0.048    0.424    1.36     1.72     1.13
-ff_cold_fast_rc     0.13    -0.11   -0.001   0.029    0.025    0.263    1.54     1.91     1.25
-fs_low_cold         0.16    -0.07   0.012    0.035    0.073    0.410    1.50     1.80     0.82
-sf_low_cold         0.13    -0.08   0.006    0.021    0.095    0.458    1.54     1.84     0.81
-fs_high_hot         0.33    -0.10   0.030    0.037    0.024    0.389    1.45     1.85     1.34
-sf_high_hot         0.29    -0.11   0.023    0.031    0.030    0.401    1.50     1.92     1.40
-ss_cold_fast_rc     0.13    -0.07   -0.005   0.030    0.105    0.443    1.54     1.84     0.79
-ff_hot_slow_rc      0.45    -0.11   0.042    0.036    0.023    0.435    1.45     1.86     1.72
+typ                 0.24     -0.09    0.019    0.028    0.049    0.393    1.52     1.40     1.45
+slow_cold           0.34     -0.07    0.034    0.038    0.118    0.543    1.56     1.30     1.15
+slow_hot            0.33     -0.07    0.032    0.041    0.094    0.630    1.46     1.27     1.19
+fast_hot            0.15     -0.11    0.001    0.035    0.024    0.358    1.43     1.47     2.29
+ff_low_hot          0.26     -0.08    -0.021   0.045    0.055    0.443    1.37     1.22     1.52
+ff_cold_fast_rc     0.13     -0.11    -0.001   0.029    0.027    0.275    1.55     1.50     1.76
+fs_low_cold         0.15     -0.07    0.011    0.043    0.081    0.428    1.50     1.28     1.16
+sf_low_cold         0.14     -0.08    0.005    0.034    0.105    0.478    1.54     1.26     1.15
+fs_high_hot         0.35     -0.10    0.031    0.037    0.028    0.407    1.45     1.50     1.88
+sf_high_hot         0.31     -0.11    0.025    0.030    0.034    0.419    1.50     1.48     1.95
+ss_cold_fast_rc     0.14     -0.08    -0.007   0.037    0.117    0.464    1.54     1.30     1.13
+ff_hot_slow_rc      0.47     -0.10    0.046    0.033    0.026    0.454    1.45     1.47     2.31
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
 
 The columns are ``settle_error_mv``, ``held_offset_mv``,
@@ -326,9 +327,10 @@ injection and feedthrough after cancellation, about 0.05% of the input, and
 the offset of the drawn cell.
 
 The spread of the tracking time constant is above its 0.05 ns budget at the
-cold corners (0.108 ns at slow_cold, 0.105 ns at ss_cold_fast_rc, 0.095 ns at
-sf_low_cold), and the largest time constant, 0.605 ns at slow_hot, is at the
-0.6 ns budget. Both grew when the switch went from 10 um in one finger to
+slow and cold corners (0.118 ns at slow_cold, 0.117 ns at ss_cold_fast_rc,
+0.105 ns at sf_low_cold and 0.094 ns at slow_hot, with the chopper
+extracted), and the largest time constant, 0.630 ns at slow_hot, is just
+over the 0.6 ns budget. Both grew when the switch went from 10 um in one finger to
 8 um in two (0.073 ns and 0.512 ns before), because the switch resistance
 rose by about 40%. A 4 um finger is about 11% weaker per micrometre than an
 8 um one. Most of the spread is the body effect of the switch.

@@ -21,9 +21,25 @@ The table gives the figures of the specification's rows, then of the project's o
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
-@@ROWS@@
+| comparator.decision_ns, worst of 30 samples | at most 3 ns | 0.598 | 1.021 | 0.960 | 0.448 | chopper, sampler and comparator extracted | met |
+| comparator.offset_mv, sigma of 30 samples | at most 6 mV | 2.98 | 2.88 | 3.29 | 3.23 | chopper, sampler and comparator extracted | met |
+| sampler.settle_error_mv, held value after the sampling edge | at most 3 mV | 0.236 | 0.341 | 0.327 | 0.149 | chopper, sampler and comparator extracted | met |
+| converter.code_error_lsb, ramp and 4.69 MHz sine | at most 1 LSB | 0.792 | | | | chopper, sampler and comparator extracted | met |
+| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 45.5 | | | | chopper, sampler and comparator extracted | met |
+| agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.720 | 0.772 | 0.798 | 0.803 | chopper, sampler and comparator extracted | met |
+| agreement.model_diff_lsb | at most 1 LSB | | | | | | open: the model is not built yet |
+| model.sndr_db, spur_dc, spur_sine, sndr_single_db | | | | | | | open: the model is not built yet |
+| logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | RTL | met |
+| logic.failures, flow.worst_slack_ns, flow.route_violations | | | | | | | open: model bench and flow not built yet |
+| converter.full_scale_vpp (project) | at least 1.6 Vpp | 1.541 | | | | chopper, sampler and comparator extracted | unmet, listed in `signoff/pending` |
+| converter.mode_errors (project) | 0 | 0 | | | | chopper, sampler and comparator extracted | met |
+| logic.early_valid_codes (project) | 0 | 0 | | | | RTL | met |
+| cdac.cp_ratio_pct (project) | at most 4% | 3.38 | 3.17 | 3.16 | 3.64 | DAC schematic, sampler and comparator extracted | met |
+| cdac.settle_error_lsb (project) | at most 0.1 LSB | 0.0003 | 0.016 | 0.0015 | 0.0006 | as above | met |
+| cdac.weight_error_lsb, worst of 10 samples (project) | at most 0.25 LSB | 0.053 | | | | as above | met |
+| sampler.device_voltage_v (project) | at most 1.65 V | 1.52 | 1.56 | 1.46 | 1.47 | chopper, sampler and comparator extracted | met |
 
-@@FURTHER@@
+Further figures of the same runs: the converter's gain error is 3.9% at typ (1.541 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.55 LSB, and the 32-sample ramps give gain errors of 3.4 to 4.0% over the corners. The sampler's held error splits into an offset of -0.07 to -0.11 mV, a gain error below 0.04% and a residue below 0.05 mV. The tracking time constant of the sampling path varies by 0.049, 0.118, 0.094 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`). The comparator draws 0.30 pJ a comparison at typ. Every row also holds at the eight crossed corners of `make crossed` (sampler, DAC and comparator benches), whose tables are in the block notes in `doc/blocks/`.
 
 ![Codes of the converter record at typical, drawn cells extracted](doc/plots/converter_codes.png)
 
@@ -35,7 +51,9 @@ Three cells are drawn by klayout.db scripts in `layout/` from the kit's PCells a
 
 | cell | area | extracted wiring | DRC, LVS | own row | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-@@CELLS@@
+| gruvic_chopper | 12435 um2 | 699 fF | 0, match (102 devices) | tracking time constant into 1.64 pF, at most 80 ps | 35.5 | 56.1 | 30.6 |
+| gruvic_sampler | 5528 um2 | 237 fF | 0, match (42 devices) | held error, at most 3 mV | 0.246 | 0.326 | 0.179 |
+| gruvic_comparator | 567 um2 | 56 fF | 0, match (45 devices) | decision time at 3 mV with its loads, at most 3 ns | 0.579 | 0.976 | 0.432 |
 
 The comparator's input pair and both latch pairs are common centroids (A B B A | B A A B between dummies), and its right half is the mirror image of its left. The chopper's four gates and the sampler's two switches are placed as mirror images about the cell's axis. The planted layout fault wires the comparator's output inverters to the wrong track, and the comparator's LVS catches it.
 
@@ -90,16 +108,18 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The CI run of this revision took 39 minutes of wall time on 8 cores (2323 s, of which 2230 s for the specification rows). The CPU time of each bench, one core a run, was measured in the same run and is given in the table below.
+The clean CI run of this revision took 29 minutes of wall time on 8 cores (1745 s) and 200 CPU minutes of user time in all, with eight runs side by side. The CPU time of each bench, one ngspice thread a run, is taken by `.ci/run` from each run folder's deck and log times and is given in the table below.
 
-| bench | runs | CPU time a run | CPU time in all |
-|---|---|---|---|
-| comparator | 120 (30 samples at 4 corners) | 94 s on average, 110 s at most | 187 min |
-| agreement | 4 | 12.8 min | 51 min |
-| converter | 1, as 4 segments side by side | 12.9 min a segment | 52 min |
-| sampler | 4 | 97 s | 6 min |
-| cdac | 4 | 45 s | 3 min |
-| logic | 1 | under 1 s | |
-| faults (cdac at 4 corners, logic) | 5 | | 3 min |
+| configuration | bench | runs | CPU time a run | CPU time in all |
+|---|---|---|---|---|
+| gruvic | comparator | 120 (30 samples at 4 corners) | 30 s | 61 min |
+| gruvic | agreement | 4 | 16 min | 65 min |
+| gruvic | converter | 1, as 4 segments side by side | 16 min a segment | 62 min |
+| gruvic | sampler | 4 | 3.6 min | 14 min |
+| gruvic | cdac | 14 (4 corners and 10 samples) | 45 s | 11 min |
+| gruvic | logic, faults (cdac at 4 corners, two in the logic) | | | 1 min |
+| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 92 s | 5 min |
+| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 18 s | 1 min |
+| gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
 
-On a machine with 2 cores the run would take about two and a half hours, over CI's time. The comparator bench is the largest share, because every trial simulates the sampler and the DAC in front of it from power-up.
+This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. At the figures above a machine with 2 cores would need about 100 minutes of wall time, close to CI's 120-minute limit. No run on 2 cores has been made.
