@@ -17,7 +17,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), with the comparator at 30 mismatch samples a corner. The chopper, the sampler and the comparator are drawn, and every bench simulates their extracted layouts (capacitance only) in both channels. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads. The source column says which. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), with the comparator at 30 mismatch samples a corner. The chopper, the sampler and the comparator are drawn, and every bench simulates their extracted layouts (capacitance only) in both channels. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads. The source column says which; `signoff` reports these rows as met "on the schematic", because the DAC in the same netlist is a schematic. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
