@@ -282,8 +282,10 @@ give 1.04 ns on the extracted cell against 1.00 ns on the schematic, so the
 wiring of the drawn cell adds about 0.04 ns there.
 
 The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
-each with the nominal devices by ``make crossed`` (extracted comparator and
-sampler, DAC schematic), after the sampler's second pass. Their figures are
+each with the nominal devices (extracted comparator and sampler, DAC
+schematic), with the testbench as it now stands: by ``make crossed`` for the
+sampler and DAC, and by the same command for the comparator alone after
+TRACK was moved ahead of each cycle. Their figures are
 given in the following table. Passives follow the process (bcs for ff,
 wcs for ss) except where the name says otherwise, and are typical for fs
 and sf.
@@ -293,12 +295,12 @@ corner            process  VDDA, V  T, C    offset, mV   decision,    energy, pJ
                                                          ns
 ================  =======  =======  ======  ===========  ===========  ==========
 ff_low_hot        ff       1.08     125     0.117        0.58         0.281
-ff_cold_fast_rc   ff       1.32     -40     0.117        0.39         0.363
-fs_low_cold       fs       1.08     -40     0.117        0.77         0.232
-sf_low_cold       sf       1.08     -40     0.117        0.77         0.227
-fs_high_hot       fs       1.32     125     0.117        0.54         0.401
-sf_high_hot       sf       1.32     125     0.117        0.54         0.393
-ss_cold_fast_rc   ss       1.08     -40     -0.039       1.14         0.222
+ff_cold_fast_rc   ff       1.32     -40     0.117        0.39         0.364
+fs_low_cold       fs       1.08     -40     0.117        0.75         0.229
+sf_low_cold       sf       1.08     -40     0.117        0.75         0.225
+fs_high_hot       fs       1.32     125     0.117        0.53         0.399
+sf_high_hot       sf       1.32     125     0.117        0.53         0.393
+ss_cold_fast_rc   ss       1.08     -40     0.117        0.99         0.216
 ff_hot_slow_rc    ff       1.32     125     0.195        0.44         0.426
 ================  =======  =======  ======  ===========  ===========  ==========
 
