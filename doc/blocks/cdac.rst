@@ -123,27 +123,27 @@ The sampler switch and the comparator input pair make up the rest.
 5. Results
 ==========
 
-The figures below come from the schematic, bench cdac, with the sampler and
-comparator of the project as the load. Each was made by
-``signoff sim signoff/gruvic.toml cdac --corner CORNER -j 2``. Weights are
-differential steps in LSB of 6.25 mV, ideally 2^i, and every weight and
-dither step carries the same gain loss as cp_ratio_pct.
+The figures below come from the DAC's schematic in bench cdac, with the
+drawn sampler and comparator extracted as its load, in the clean CI run of
+``signoff run signoff/gruvic.toml``. Weights are differential steps in LSB of
+6.25 mV, ideally 2^i, and every weight and dither step carries the same gain
+loss as cp_ratio_pct.
 
 ======================  ========  =========  ========  ========
 Figure                  typ       slow_cold  slow_hot  fast_hot
 ======================  ========  =========  ========  ========
-weight0_lsb             0.9695    0.9716     0.9717    0.9670
-weight1_lsb             1.939     1.943      1.943     1.934
-weight2_lsb             3.878     3.887      3.887     3.868
-weight3_lsb             7.756     7.773      7.774     7.736
-weight4_lsb             15.51     15.55      15.55     15.47
-weight5_lsb             31.03     31.09      31.09     30.95
-weight6_lsb             62.05     62.19      62.19     61.89
-dither1_lsb             0.4848    0.4858     0.4859    0.4835
-dither0_lsb             0.2427    0.2428     0.2428    0.2426
-cp_ratio_pct            3.14      2.92       2.91      3.41
-settle_error_lsb        0.0005    0.016      0.0015    0.0009
-sequence_lsb            -21.82    -21.86     -21.86    -21.76
+weight0_lsb             0.9673    0.9693     0.9694    0.9648
+weight1_lsb             1.935     1.939      1.939     1.930
+weight2_lsb             3.869     3.877      3.877     3.859
+weight3_lsb             7.738     7.754      7.755     7.719
+weight4_lsb             15.48     15.51      15.51     15.44
+weight5_lsb             30.95     31.02      31.02     30.88
+weight6_lsb             61.91     62.04      62.04     61.75
+dither1_lsb             0.4837    0.4847     0.4847    0.4825
+dither0_lsb             0.2421    0.2422     0.2422    0.2421
+cp_ratio_pct            3.38      3.17       3.16      3.64
+settle_error_lsb        0.0003    0.016      0.0015    0.0006
+sequence_lsb            -21.76    -21.81     -21.81    -21.71
 vref_energy_pj          1.00      1.09       1.09      0.91
 ======================  ========  =========  ========  ========
 
@@ -166,8 +166,10 @@ ff_hot_slow_rc    62.03       3.17        0.0005      1.09
 ================  ==========  ==========  ==========  ==========
 
 Under mismatch, ten samples at typ with every half-unit drawn on its own
-(``signoff sim signoff/gruvic.toml cdac --corner typ --samples 10``, schematic)
-give the weight sigmas and worst errors below. The worst binary weight error,
+(``signoff sim signoff/gruvic.toml cdac --corner typ --samples 10``, DAC
+schematic with the sampler and comparator schematics of that time) give the
+weight sigmas and worst errors below. The clean CI run, with the drawn cells
+extracted, gives a worst weight error of 0.053 LSB over its ten samples. The worst binary weight error,
 taken after the array's own gain, is held to at most 0.25 LSB by the project
 row cdac_weight_error. The plan budgets 0.064 LSB rms for capacitor mismatch.
 
@@ -180,7 +182,7 @@ weight_error_lsb                    0.0068 to 0.025
 ======================  ==========  ====================
 
 At typ the reference supplies 1.0 pJ per conversion, which is 10 uW for both
-channels at 10 MS/s aggregate. One run takes about 45 s of CPU time.
+channels at 10 MS/s aggregate. One run took 30 to 60 s of CPU time in the CI run.
 
 6. Verification
 ===============

@@ -100,8 +100,9 @@ still conducts.
 1.4 Device voltages
 -------------------
 
-The boosted gate reaches the input plus about 0.93 of VDDA, which is 2.08 V at
-1.08 V and 2.29 V at 1.32 V for an input of 1.1 V. Several devices therefore
+The boosted gate reaches the input plus about 0.93 of VDDA, which was 2.08 V
+at 1.08 V and 2.29 V at 1.32 V for an input of 1.1 V on the sampler's first
+drawing (not measured again since). Several devices therefore
 see more than VDDA between two terminals. The thin-oxide limits are 1.65 V
 gate to source at 125 C and a drain-source breakdown of at least 2.0 V from
 the process specification, and the kit's models flag VGS, VGD, VGB, VDS, VDB
