@@ -184,8 +184,9 @@ that its mismatch draws do not depend on what follows it.
 
 Everything happens in one transient started from zero with uic, in fourteen
 10 ns cycles after 20 ns of power-up, while the boost capacitors of the
-sampler charge. In each cycle the source takes its new level, the sampler
-tracks it from 0.2 to 3.9 ns, and CLK is high from 5 to 10 ns. The operating
+sampler charge. In each cycle the source takes its new level at the start,
+TRACK is high from 2 ns before the cycle to 2.5 ns into it, and CLK is high
+from 5 to 10 ns. The operating
 point is not used, because the rsil resistors keep it from converging at
 slow_cold.
 
