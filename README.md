@@ -122,4 +122,4 @@ The clean CI run of this revision took 29 minutes of wall time on 8 cores (1745 
 | gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 18 s | 1 min |
 | gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
 
-This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. At the figures above a machine with 2 cores would need about 100 minutes of wall time, close to CI's 120-minute limit. No run on 2 cores has been made.
+This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. A run of `.ci/run` held to 2 cores of this machine (taskset) was started but not finished within the session; its comparator bench took 26 s a sample there, against 30 s with eight runs side by side. At such rates a machine with 2 cores would need about 85 to 100 minutes of wall time, close to CI's 120-minute limit.
