@@ -17,7 +17,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the CI run of this revision on a clean clone (`bash .ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), with the comparator at 30 mismatch samples a corner. The chopper, the sampler and the comparator are drawn, and every bench simulates their extracted layouts (capacitance only) in both channels. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads. The source column says which; `signoff` reports these rows as met "on the schematic", because the DAC in the same netlist is a schematic. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of this revision's circuits and benches (915b103, and again ab49769 with the same figures) (`bash .ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), with the comparator at 30 mismatch samples a corner. The chopper, the sampler and the comparator are drawn, and every bench simulates their extracted layouts (capacitance only) in both channels. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads. The source column says which; `signoff` reports these rows as met "on the schematic", because the DAC in the same netlist is a schematic. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -108,18 +108,18 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The clean CI run of this revision took 29 minutes of wall time on 8 cores (1745 s) and 200 CPU minutes of user time in all, with eight runs side by side. The CPU time of each bench, one ngspice thread a run, is taken by `.ci/run` from each run folder's deck and log times and is given in the table below.
+The clean CI run of ab49769 (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME; later commits change only documents) took 28 minutes of wall time on 8 cores (1689 s) and 196 CPU minutes of user time in all, with eight runs side by side. It gave the same figures as the run quoted in section 1. The CPU time of each bench, one ngspice thread a run, is taken by `.ci/run` from each run folder's deck and log times and is given in the table below.
 
 | configuration | bench | runs | CPU time a run | CPU time in all |
 |---|---|---|---|---|
-| gruvic | comparator | 120 (30 samples at 4 corners) | 30 s | 61 min |
-| gruvic | agreement | 4 | 16 min | 65 min |
-| gruvic | converter | 1, as 4 segments side by side | 16 min a segment | 62 min |
-| gruvic | sampler | 4 | 3.6 min | 14 min |
-| gruvic | cdac | 14 (4 corners and 10 samples) | 45 s | 11 min |
+| gruvic | comparator | 120 (30 samples at 4 corners) | 30 s | 59 min |
+| gruvic | agreement | 4 | 16 min | 64 min |
+| gruvic | converter | 1, as 4 segments side by side | 16 min a segment | 63 min |
+| gruvic | sampler | 4 | 3.1 min | 12 min |
+| gruvic | cdac | 14 (4 corners and 10 samples) | 36 s | 8 min |
 | gruvic | logic, faults (cdac at 4 corners, two in the logic) | | | 1 min |
-| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 92 s | 5 min |
-| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 18 s | 1 min |
+| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 80 s | 4 min |
+| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 16 s | 1 min |
 | gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
 
 This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. A run of `.ci/run` held to 2 cores of this machine (taskset) was started but not finished within the session; its comparator bench took 26 s a sample there, against 30 s with eight runs side by side. At such rates a machine with 2 cores would need about 85 to 100 minutes of wall time, close to CI's 120-minute limit.
