@@ -7,13 +7,15 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-RTL     := rtl/gruvic_control.sv rtl/gruvic_sar.sv
+RTL     := rtl/gruvic_sequence_pkg.sv rtl/gruvic_control.sv rtl/gruvic_sar.sv
 COSIM   := build/cosim/gruvic_cosim.so
+MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model/gruvic_model.sv
+MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim layout lint test converter crossed signoff logic-reset clean
+.PHONY: all cosim model layout lint test converter crossed signoff logic-reset clean
 
-all: cosim
+all: cosim model
 
 #------------------------------------------------------------------------------
 # Python tools
@@ -36,8 +38,21 @@ $(COSIM): benches/gruvic_cosim.v $(RTL)
 
 cosim: $(COSIM)
 
+#------------------------------------------------------------------------------
+# Converter model
+#------------------------------------------------------------------------------
+$(MODEL): $(MODEL_SV)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary -O3 -Wall -Wno-DECLFILENAME --top-module gruvic_model \
+	    --Mdir build/model/obj_dir -o ../gruvic_model $(MODEL_SV) > build/model/verilator.log 2>&1 \
+	    || (cat build/model/verilator.log; false)
+	test -x $@
+
+model: $(MODEL)
+
 lint:
 	verilator --lint-only -Wall --top-module gruvic_control $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module gruvic_model $(MODEL_SV)
 
 # Reset test in Icarus; prints reset_unknown_bits.
 logic-reset: $(RTL) tb/gruvic_control_reset_tb.sv
@@ -62,7 +77,7 @@ layout: $(GDS)
 #------------------------------------------------------------------------------
 # Tests and runs
 #------------------------------------------------------------------------------
-test: $(STAMP) lint
+test: $(STAMP) lint $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole converter at typical, with a plot of its codes.

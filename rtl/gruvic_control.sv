@@ -80,13 +80,13 @@ module gruvic_control (
 
     assign start_a     = (cycle == 18);
     assign start_b     = (cycle_b == 18) && !mode_sync[1];
-    assign chop_next   = chop_lfsr[22] ^ chop_lfsr[17];
-    assign dither_next = {dither_lfsr[0], dither_lfsr[30] ^ dither_lfsr[27]};
+    assign chop_next   = gruvic_sequence_pkg::chop_bit(chop_lfsr);
+    assign dither_next = gruvic_sequence_pkg::dither_bits(dither_lfsr);
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            chop_lfsr   <= 23'h5A3C91;
-            dither_lfsr <= 31'h2B6E_1D47;
+            chop_lfsr   <= gruvic_sequence_pkg::CHOP_SEED;
+            dither_lfsr <= gruvic_sequence_pkg::DITHER_SEED;
         end else if (start_a || start_b) begin
             chop_lfsr   <= {chop_lfsr[21:0], chop_next};
             dither_lfsr <= {dither_lfsr[29:0], dither_next[0]};
