@@ -13,7 +13,7 @@ MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model
 MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim model layout lint test converter crossed signoff logic-reset clean
+.PHONY: all cosim model layout lint test converter crossed signoff logic logic-reset logic-bench clean
 
 all: cosim model
 
@@ -54,11 +54,23 @@ lint:
 	verilator --lint-only -Wall --top-module gruvic_control $(RTL)
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module gruvic_model $(MODEL_SV)
 
-# Reset test in Icarus; prints reset_unknown_bits.
+# Reset test in Icarus; prints reset_unknown_bits and early_valid_codes.
 logic-reset: $(RTL) tb/gruvic_control_reset_tb.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset.vvp tb/gruvic_control_reset_tb.sv $(RTL)
 	vvp -n build/logic/reset.vvp
+
+# Self-checking bench around the model in Verilator; prints failures.
+BENCH_SV := tb/gruvic_control_tb.sv $(RTL) model/gruvic_model_noise.sv model/gruvic_model_sequence.sv \
+            model/gruvic_model_channel.sv
+
+logic-bench: $(BENCH_SV) tests/cases/logic_bench.args
+	rm -rf build/logic/bench && mkdir -p build/logic/bench
+	verilator --binary --timing -O2 --top-module gruvic_control_tb --Mdir build/logic/bench \
+	    -o gruvic_control_tb $(BENCH_SV) > build/logic/bench.log 2>&1 || (cat build/logic/bench.log; false)
+	build/logic/bench/gruvic_control_tb $$(grep -v '^#' tests/cases/logic_bench.args)
+
+logic: logic-reset logic-bench
 
 #------------------------------------------------------------------------------
 # Drawn cells

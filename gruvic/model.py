@@ -32,7 +32,7 @@ DC_FRACTIONS = (0, 1 / 8, 1 / 4, 3 / 8)
 DC_ENDS = (121.5, -121.5)
 
 
-class ModelError(RuntimeError):
+class ModelError(ValueError):
     """The model could not run, or a record came back incomplete."""
 
 

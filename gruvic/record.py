@@ -55,24 +55,39 @@ def deck_text(deck, root, header, netlist, skip, length):
                       f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
+def launch(text, place):
+    """Starts ngspice on a deck in its own folder; returns the process and its log."""
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(text)
+    log = open(place / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return process, log
+
+
+def failure(place, process, log):
+    """Waits for a run; the reason it failed, or None."""
+    code = process.wait()
+    log.close()
+    text = (Path(place) / "run.log").read_text(errors="replace")
+    found = ERRORS.search(text)
+    if code or found:
+        return found[0].strip() if found else f"ngspice exit code {code}"
+    return None
+
+
 def run(deck, folder, root, header, netlist):
     folder = Path(folder)
     started = []
     for name, skip, length in SEGMENTS:
         place = folder / name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(deck_text(deck, root, header, netlist, skip, length))
-        log = open(place / "run.log", "w")
-        started.append((name, place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
+        started.append((name, place, *launch(deck_text(deck, root, header, netlist, skip, length), place)))
     failures = []
-    for name, place, log, process in started:
-        code = process.wait()
-        log.close()
-        text = (place / "run.log").read_text(errors="replace")
-        found = ERRORS.search(text)
-        if code or found:
-            failures.append(f"segment {name}: " + (found[0].strip() if found else f"ngspice exit code {code}"))
+    for name, place, process, log in started:
+        reason = failure(place, process, log)
+        if reason:
+            failures.append(f"segment {name}: {reason}")
     return failures
 
 
