@@ -6,12 +6,13 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+FLOW_HOME ?= /opt/orfs/flow
 
 RTL     := rtl/gruvic_control.sv rtl/gruvic_sar.sv
 COSIM   := build/cosim/gruvic_cosim.so
 STAMP   := build/python.stamp
 
-.PHONY: all cosim layout lint test converter crossed signoff logic-reset clean
+.PHONY: all cosim layout lint test converter crossed signoff logic-reset flow flow-picture clean
 
 all: cosim
 
@@ -44,6 +45,19 @@ logic-reset: $(RTL) tb/gruvic_control_reset_tb.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset.vvp tb/gruvic_control_reset_tb.sv $(RTL)
 	vvp -n build/logic/reset.vvp
+
+#------------------------------------------------------------------------------
+# Control logic through the stock flow
+#------------------------------------------------------------------------------
+ROUTED := build/flow/results/ihp-sg13g2/gruvic_control/base/6_final.gds
+
+# Prints worst_slack_ns and route_violations; the work is kept in build/flow.
+flow:
+	flow/run
+
+flow-picture:
+	test -f $(ROUTED) || { echo "no routed block: run make flow first"; exit 1; }
+	$(KLAYOUT_PYTHON) flow/picture.py $(ROUTED) $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/gruvic_control_routed.png
 
 #------------------------------------------------------------------------------
 # Drawn cells
