@@ -30,7 +30,9 @@ The table gives the figures of the specification's rows, then of the project's o
 | agreement.model_diff_lsb | at most 1 LSB | | | | | | open: the model is not built yet |
 | model.sndr_db, spur_dc, spur_sine, sndr_single_db | | | | | | | open: the model is not built yet |
 | logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | RTL | met |
-| logic.failures, flow.worst_slack_ns, flow.route_violations | | | | | | | open: model bench and flow not built yet |
+| logic.failures | 0 | | | | | | open: the model bench is not built yet |
+| flow.worst_slack_ns, slow and fast corners with a 5% derate | at least 0 ns | 0.1105 | | | | routed block, OpenRCX parasitics | met in `signoff sim signoff/gruvic.toml flow` (7da7b6e), not yet in a clean CI run |
+| flow.route_violations | 0 | 0 | | | | routed block | as above |
 | converter.full_scale_vpp (project) | at least 1.6 Vpp | 1.541 | | | | chopper, sampler and comparator extracted | unmet, listed in `signoff/pending` |
 | converter.mode_errors (project) | 0 | 0 | | | | chopper, sampler and comparator extracted | met |
 | logic.early_valid_codes (project) | 0 | 0 | | | | RTL | met |
@@ -85,12 +87,13 @@ Two commands do all set-up and work, from the project's root:
 |---|---|
 | `make converter` | main job: builds the control logic for ngspice and the drawn cells, runs the whole converter on transistors at typical (64-sample ramp, 32-sample 4.69 MHz sine, MODE change), prints its figures and plots its codes to `build/converter_codes.png`. It fails only when the run gives no figures; rows are judged by `signoff run` |
 | `make test` | lints the RTL and runs the measurement code's tests (`pytest`) |
+| `make flow` | places and routes the control logic with the kit's stock OpenROAD flow in `build/flow`, times it at the slow and fast corners and prints `worst_slack_ns` and `route_violations`. `make flow-picture` then redraws `doc/plots/gruvic_control_routed.png` |
 
 `make signoff` runs `signoff run signoff/gruvic.toml`, and CI runs every configuration in `signoff/` whole through `.ci/run`. `make layout` builds the drawn cells' GDS into `build/gds/`, and `make crossed` runs the sampler, DAC and comparator benches once at the eight crossed corners of `signoff/crossed/gruvic_crossed.toml`, outside CI.
 
 ### 2.1 Tools
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off, which runs KLayout's DRC decks, Magic and Netgen for it), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, `flock`, Python 3 with the packages in `requirements.txt`, the Python with KLayout's `klayout.db` module in `$PYTHON_EXE`, and the IHP SG13G2 PDK in `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then the last line of `signoff/gruvic.toml`'s run is `SIGNOFF OPEN`, and every open item is listed in `signoff/pending` with its figure and reason.
+The project needs these tools on the PATH: `signoff` (the project's sign-off, which runs KLayout's DRC decks, Magic and Netgen for it), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, `flock`, Python 3 with the packages in `requirements.txt`, the Python with KLayout's `klayout.db` module in `$PYTHON_EXE`, OpenROAD, Yosys with its built-in slang front end and OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), and the IHP SG13G2 PDK in `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then the last line of `signoff/gruvic.toml`'s run is `SIGNOFF OPEN`, and every open item is listed in `signoff/pending` with its figure and reason.
 
 ## 3. Layout of the project
 
@@ -99,8 +102,9 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 | `spice/` | one subcircuit a cell: `gruvic_chopper`, `gruvic_sampler`, `gruvic_cdac`, `gruvic_comparator`, and the levels above, `gruvic_channel` and `gruvic_adc` |
 | `layout/` | one klayout.db script a drawn cell, and `kit.py`, which loads the kit's PCells |
 | `rtl/` | control logic, `gruvic_control` and its per-channel `gruvic_sar` |
+| `flow/` | the control logic's settings, constraints, tracks and timing script for the stock OpenROAD flow, and `run`, which runs it |
 | `benches/` | ngspice decks, and the shim that packs the logic into vectors for d_cosim |
-| `gruvic/` | measurement code: VCD reader, code check, decision time, record runner, plot |
+| `gruvic/` | measurement code: VCD reader, code check, decision time, record runner, plot, flow figures |
 | `tb/` | reset test of the logic in Icarus |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
 | `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, one configuration a drawn cell, `pending`, and `crossed/` with the crossed corners |
@@ -122,4 +126,4 @@ The clean CI run of ab49769 (`bash .ci/run` in a fresh clone beside `../shared`,
 | gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 16 s | 1 min |
 | gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
 
-This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. A run of `.ci/run` held to 2 cores of this machine (taskset) was started but not finished within the session; its comparator bench took 26 s a sample there, against 30 s with eight runs side by side. At such rates a machine with 2 cores would need about 85 to 100 minutes of wall time, close to CI's 120-minute limit.
+This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. A run of `.ci/run` held to 2 cores of this machine (taskset) was started but not finished within the session; its comparator bench took 26 s a sample there, against 30 s with eight runs side by side. At such rates a machine with 2 cores would need about 85 to 100 minutes of wall time, close to CI's 120-minute limit. The flow bench was added after that run. By itself it took 3.8 CPU minutes and 2 min 53 s of wall time (gruvic_control, conversion logic, section 7).
