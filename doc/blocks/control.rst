@@ -59,9 +59,10 @@ PLACE_PINS_ARGS        top and bottom edges      the ring's via stacks at each
                                                  right edges
 MAKE_TRACKS            0.48 um in x, 0.42 um     the platform's tracks miss
                        in y, Metal1 to Metal5    the cells' pin grid
-FASTROUTE_TCL          adjustment 0.3,           more global routing
-                       Metal2 to Metal5          capacity than the platform's
-                                                 0.05, not compared here
+FASTROUTE_TCL          adjustment 0.3,           holds 30% of each layer back
+                       Metal2 to Metal5          for the detailed router,
+                                                 against the platform's 5%
+                                                 (not compared here)
 CTS_CLUSTER_SIZE,      8, 100 um                 the Liberty fanout limit of 8
 CTS_BUF_DISTANCE                                 binds the tree as well
 FILL_CELLS             sg13g2_fill_1, _2         no decap cells in the fill
