@@ -6,6 +6,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+FLOW_HOME ?= /opt/orfs/flow
 
 RTL     := rtl/gruvic_sequence_pkg.sv rtl/gruvic_control.sv rtl/gruvic_sar.sv
 COSIM   := build/cosim/gruvic_cosim.so
@@ -13,7 +14,7 @@ MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model
 MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim model layout lint test converter crossed signoff logic logic-reset logic-bench clean
+.PHONY: all cosim model layout lint test converter crossed signoff logic logic-reset logic-bench flow flow-picture clean
 
 all: cosim model
 
@@ -71,6 +72,19 @@ logic-bench: $(BENCH_SV) tests/cases/logic_bench.args
 	build/logic/bench/gruvic_control_tb $$(grep -v '^#' tests/cases/logic_bench.args)
 
 logic: logic-reset logic-bench
+
+#------------------------------------------------------------------------------
+# Control logic through the stock flow
+#------------------------------------------------------------------------------
+ROUTED := build/flow/results/ihp-sg13g2/gruvic_control/base/6_final.gds
+
+# Prints worst_slack_ns and route_violations; the work is kept in build/flow.
+flow:
+	flow/run
+
+flow-picture:
+	test -f $(ROUTED) || { echo "no routed block: run make flow first"; exit 1; }
+	$(KLAYOUT_PYTHON) flow/picture.py $(ROUTED) $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/gruvic_control_routed.png
 
 #------------------------------------------------------------------------------
 # Drawn cells
