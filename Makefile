@@ -14,7 +14,7 @@ MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model
 MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim model layout lint test converter crossed signoff logic logic-reset logic-bench flow flow-picture clean
+.PHONY: all cosim model layout lint test converter crossed signoff logic logic-reset logic-bench flow flow-picture pictures clean
 
 all: cosim model
 
@@ -99,6 +99,14 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	flock build/gds/.pcells $(KLAYOUT_PYTHON) layout/$*.py $@
 
 layout: $(GDS)
+
+# Pictures of the drawn cells for the documents, committed under doc/plots.
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+pictures: $(GDS)
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds $(LYP) doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 #------------------------------------------------------------------------------
 # Tests and runs
