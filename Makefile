@@ -121,7 +121,7 @@ converter: $(STAMP) $(COSIM) layout
 	$(SIGNOFF) sim signoff/gruvic.toml converter --corner typ -j $(JOBS) > build/converter.log 2>&1; \
 	status=$$?; cat build/converter.log; \
 	grep -q '^converter typ: ' build/converter.log || { echo "converter run gave no figures (exit $$status)"; exit 1; }
-	$(PYTHON) -m gruvic.plot $(addprefix build/signoff/gruvic.sim.converter/spec/converter/typ/,ramp_low ramp_high sine mode) build/converter_codes.png
+	$(PYTHON) -m gruvic.plot $(addprefix build/signoff/gruvic.sim.converter/spec/converter/typ/,ramp sine mode) build/converter_codes.png
 
 # Each block's shortest bench at the crossed corners, outside CI. The logs
 # and value tables are kept in build/crossed; a corner without figures fails.

@@ -8,14 +8,16 @@
 *------------------------------------------------------------------------------
 * Stimulus
 *------------------------------------------------------------------------------
-* The record holds 64 conversions of a ramp inside the clipping level, 32 of a
+* The record holds 32 conversions of a ramp inside the clipping level, 32 of a
 * coherent sine (15 periods, 4.6875 MHz), then a dc level while MODE selects
 * channel A alone and returns. Each run simulates one segment of it, from
 * record time skip to skip + stop, so that the segments run side by side.
-.param ramp_start=300n  ramp_stop=6700n  ramp_peak=0.72
-.param sine_start=6700n sine_freq=4.6875meg sine_peak=0.70
-.param hold_start=9900n hold_level=0.2
-.param single_on=10100n single_off=11500n
+* The ramp starts 50 ns before the agreement bench's, so at typical its
+* levels fall half a step between the agreement ramp's.
+.param ramp_start=250n  ramp_stop=3450n  ramp_peak=0.72
+.param sine_start=3450n sine_freq=4.6875meg sine_peak=0.70
+.param hold_start=6700n hold_level=0.2
+.param single_on=6900n  single_off=8300n
 .param skip=0 stop=3600n
 
 bstim  stim  0  v = time+skip < ramp_start ? -ramp_peak
@@ -54,7 +56,7 @@ rqref  qref  0  1e15
 .meas tran window_skip       param='skip'
 .meas tran window_ramp_start param='ramp_start'
 .meas tran window_ramp_stop  param='ramp_stop'
-.meas tran window_ramp_count param='64'
+.meas tran window_ramp_count param='32'
 .meas tran window_sine_start param='sine_start'
 .meas tran window_sine_freq  param='sine_freq'
 .meas tran window_sine_count param='32'

@@ -21,9 +21,8 @@ from . import codes, converter
 # name, record time skipped, length simulated
 # Each segment starts from reset, and a channel's first conversion after
 # reset is never valid, so each overlaps the one before by 300 to 400 ns.
-SEGMENTS = [("ramp_low", 0.0, 3600e-9), ("ramp_high", 3200e-9, 3600e-9),
-            ("sine", 6400e-9, 3600e-9), ("mode", 9700e-9, 3100e-9)]
-POWERED = ("ramp_low", "ramp_high")
+SEGMENTS = [("ramp", 0.0, 3600e-9), ("sine", 3200e-9, 3600e-9), ("mode", 6500e-9, 3100e-9)]
+POWERED = ("ramp",)
 ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|"
                     r"cannot open shared library|failed to load|^\S+\s*=\s*failed\s*$")
 

@@ -102,8 +102,8 @@ class Run:
 
 def converter_run(**options):
     """The converter deck's stimulus: ramp, 4.6875 MHz sine, dc with a mode change."""
-    windows = {"ramp_start": 300e-9, "ramp_stop": 6700e-9, "ramp_count": 64, "sine_start": 6700e-9,
-               "sine_freq": 4.6875e6, "sine_count": 32, "hold_start": 9900e-9, "hold_level": 0.2}
+    windows = {"ramp_start": 250e-9, "ramp_stop": 3450e-9, "ramp_count": 32, "sine_start": 3450e-9,
+               "sine_freq": 4.6875e6, "sine_count": 32, "hold_start": 6700e-9, "hold_level": 0.2}
     peak, sine_peak = 0.72, 0.70
 
     def source(time):
@@ -115,8 +115,8 @@ def converter_run(**options):
             return sine_peak * math.sin(2 * math.pi * windows["sine_freq"] * (time - windows["sine_start"]))
         return windows["hold_level"]
 
-    single = options.pop("single", (10100e-9, 11500e-9))
-    run = Run(source, windows, 12800e-9)
+    single = options.pop("single", (6900e-9, 8300e-9))
+    run = Run(source, windows, 9600e-9)
     run.modes = [(single[0], 1), (single[1], 0)]
     run.convert(single=single, **options)
     return run

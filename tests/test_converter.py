@@ -20,7 +20,7 @@ def test_ideal_converter_passes(tmp_path):
     assert abs(result["gain_error_pct"]) < 0.5
     assert result["full_scale_vpp"] == pytest.approx(1.6, rel=0.005)
     assert result["mode_errors"] == 0
-    assert result["conversions"] > 110
+    assert result["conversions"] > 75
 
 
 def test_segments_give_the_figures_of_the_whole_record(tmp_path):
@@ -35,7 +35,7 @@ def test_segments_give_the_figures_of_the_whole_record(tmp_path):
 
 def test_a_missing_segment_fails(tmp_path):
     run = converter_run()
-    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in record.SEGMENTS if name != "ramp_high"]
+    parts = [run.write(tmp_path / name, skip, length) for name, skip, length in record.SEGMENTS if name != "sine"]
     with pytest.raises(codes.CodeError):
         converter.judge(*parts)
 
@@ -74,7 +74,7 @@ def test_channel_offset_shows_before_calibration(tmp_path):
 @pytest.mark.parametrize("where, other", [("ramp", "sine"), ("sine", "ramp")])
 def test_worst_is_taken_from_either_record(tmp_path, where, other):
     # One code 3 LSB off in one record, the other clean.
-    time = 3026e-9 if where == "ramp" else 8026e-9
+    time = 2026e-9 if where == "ramp" else 5026e-9
     result = figures(tmp_path, bad=(time, 3))
     assert result[f"{where}_error_lsb"] > 2
     assert result[f"{other}_error_lsb"] < 0.6
@@ -82,8 +82,8 @@ def test_worst_is_taken_from_either_record(tmp_path, where, other):
 
 
 def test_channel_b_during_single_mode_is_counted(tmp_path):
-    run = converter_run(single=(10000e-9, 11400e-9))
-    run.modes = [(9000e-9, 1), (11400e-9, 0)]
+    run = converter_run(single=(6800e-9, 8200e-9))
+    run.modes = [(5800e-9, 1), (8200e-9, 0)]
     result = converter.judge(run.write(tmp_path))
     assert result["mode_errors"] >= 2
 
