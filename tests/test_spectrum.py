@@ -103,3 +103,28 @@ def test_incoherent_or_outside_bins_fail(tone_bin):
 def test_no_tone_fails():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sndr_db(np.zeros(LENGTH), BIN)
+
+
+# subtractive dither against the quantiser's error in the channel means
+def chopped_channel_means(level, offsets, dithered, seed=3):
+    """Output of two chopped channels for a dc level, after each channel's
+    chopped mean (what the notch converges to) is taken out, in LSB."""
+    generator = np.random.default_rng(seed)
+    signs = generator.choice([-1, 1], LENGTH)
+    channel = np.arange(LENGTH) % 2
+    dither = generator.integers(0, 4, LENGTH) / 4 if dithered else np.zeros(LENGTH)
+    # comparator noise of 0.13 LSB smooths the steps, as in the failing case
+    held = signs * level + np.take(offsets, channel) + dither + generator.normal(0, 0.13, LENGTH)
+    chopped = np.floor(held) + 0.5 - dither
+    for index in (0, 1):
+        chopped[channel == index] -= chopped[channel == index].mean()
+    return signs * chopped
+
+
+def test_dither_removes_the_dc_spur_of_the_quantiser():
+    # 1/4 LSB from a code centre, offsets 0 and 3.1 mV (half an LSB): without
+    # dither the channel means differ by about half an LSB, -52 dBFS here
+    plain = spectrum.spur_below_fs_db(chopped_channel_means(0.75, (0.0, 0.5), dithered=False))
+    dithered = spectrum.spur_below_fs_db(chopped_channel_means(0.75, (0.0, 0.5), dithered=True))
+    assert 48 < plain < 58
+    assert dithered > 70
