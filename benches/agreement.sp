@@ -37,6 +37,6 @@ vmode  mode_src 0  0
 set num_threads=1
 run
 wrdata stimulus.txt v(stim)
-eprvcd d_clk a19 b19 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_mode > logic.vcd
+eprvcd d_clk a21 b21 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_mode > logic.vcd
 .endc
 .end

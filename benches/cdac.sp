@@ -46,7 +46,7 @@ xcomparator  topp  topn  clk  compp  compn  vdda  0  gruvic_comparator
 *==============================================================================
 
 * Single steps: PHIGH0 to PHIGH6, DITHER1 and DITHER0 in turn, each high for
-* 10 ns, from 35 ns on, 20 ns apart.
+* 10 ns, from 35 ns on, 20 ns apart, then DITHER3 and DITHER2 from 315 ns.
 * Conversion: DITHER1 at 220 ns, then one weight every 10 ns from 230 ns with
 * the decisions 1 0 0 1 0 1 1 (PHIGH for 1, NHIGH for 0), and reset at 300 ns.
 vphigh0   phigh0_drive   0  pwl(0 0  35n 0 {35n+edge}  {vdd}  45n {vdd} {45n+edge}  0
@@ -70,6 +70,8 @@ vnhigh6   nhigh6_drive   0  0
 vdither1  dither1_drive  0  pwl(0 0 175n 0 {175n+edge} {vdd} 185n {vdd} {185n+edge} 0
 +                                  220n 0 {220n+edge} {vdd} 300n {vdd} {300n+edge} 0)
 vdither0  dither0_drive  0  pwl(0 0 195n 0 {195n+edge} {vdd} 205n {vdd} {205n+edge} 0)
+vdither3  dither3_drive  0  pwl(0 0 315n 0 {315n+edge} {vdd} 325n {vdd} {325n+edge} 0)
+vdither2  dither2_drive  0  pwl(0 0 335n 0 {335n+edge} {vdd} 345n {vdd} {345n+edge} 0)
 
 rphigh0   phigh0_drive   phigh0   200
 rphigh1   phigh1_drive   phigh1   200
@@ -87,13 +89,15 @@ rnhigh5   nhigh5_drive   nhigh5   200
 rnhigh6   nhigh6_drive   nhigh6   200
 rdither1  dither1_drive  dither1  200
 rdither0  dither0_drive  dither0  200
+rdither3  dither3_drive  dither3  200
+rdither2  dither2_drive  dither2  200
 
 *==============================================================================
 * Device under test
 *==============================================================================
 
 xdac  topp topn phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
-+     nhigh6 nhigh5 nhigh4 nhigh3 nhigh2 nhigh1 nhigh0 dither1 dither0
++     nhigh6 nhigh5 nhigh4 nhigh3 nhigh2 nhigh1 nhigh0 dither3 dither2 dither1 dither0
 +     vdda vref 0  gruvic_cdac
 
 *==============================================================================
@@ -103,7 +107,7 @@ xdac  topp topn phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
 .control
 set num_threads=1
 save v(topp) v(topn) v(vref) i(vref_supply)
-tran 10p 310n 0 50p
+tran 10p 360n 0 50p
 
 let lsb    = 6.25m
 let failed = 0
@@ -111,11 +115,14 @@ let vdiff  = v(topp) - v(topn)
 
 * single steps
 * Each value starts at a failing -1 kV, which a failed measurement leaves in place.
-let step   = vector(9)
+let step   = vector(11)
 let settle = 0
 let k = 0
-while k < 9
+while k < 11
   let start  = 35n + 20n*k
+  if k > 8
+    let start = 315n + 20n*(k - 9)
+  end
   let t_base = start - 0.2n
   let t_rise = start + 5n
   let t_high = start + 9.8n
@@ -192,7 +199,7 @@ let energy = energy * 1e12
 * A failed measurement prints failing figures and ends the run with an error.
 if failed > 0
   echo "cdac bench: a measurement failed"
-  let step     = vector(9) * 0 - 999
+  let step     = vector(11) * 0 - 999
   let settle   = 999
   let sequence = 999
   let energy   = 999
@@ -227,6 +234,8 @@ let weight5 = step[5]
 let weight6 = step[6]
 let dither1 = step[7]
 let dither0 = step[8]
+let dither3 = step[9]
+let dither2 = step[10]
 echo "weight0_lsb = $&weight0"
 echo "weight1_lsb = $&weight1"
 echo "weight2_lsb = $&weight2"
@@ -236,6 +245,8 @@ echo "weight5_lsb = $&weight5"
 echo "weight6_lsb = $&weight6"
 echo "dither1_lsb = $&dither1"
 echo "dither0_lsb = $&dither0"
+echo "dither3_lsb = $&dither3"
+echo "dither2_lsb = $&dither2"
 echo "cp_ratio_pct = $&cp_ratio"
 echo "weight_error_lsb = $&weight_error"
 echo "settle_error_lsb = $&settle"

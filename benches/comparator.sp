@@ -140,7 +140,7 @@ xrinn  rinn inn_r vssa rsil w=2u l=13u
 * They have a supply of their own, to keep their current out of energy_pj.
 * TRACK stays low for the first 18 ns, while the boost capacitors charge.
 xsamp  inp_r inn_r topp topn track vddf vssa gruvic_sampler
-xdac   topp topn ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl vddf vref vssa gruvic_cdac
+xdac   topp topn ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl vddf vref vssa gruvic_cdac
 vddf   vddf vssa pwl(0 0 0.5n {vdd})
 vctl   ctl vssa 0
 vref   vref vssa pwl(0 0 0.5n {vref})

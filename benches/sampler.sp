@@ -88,10 +88,10 @@ rlow     low_drive     low       200
 xadc  inp inn
 +     track_a low chop_a chopen_a
 +     low low low low low low low  low low low low low low low
-+     low low dec_a
++     low low low low dec_a
 +     low low low low
 +     low low low low low low low  low low low low low low low
-+     low low dec_b
++     low low low low dec_b
 +     vdda vref vssa  gruvic_adc
 
 .control

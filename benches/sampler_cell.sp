@@ -46,9 +46,9 @@ xmid    mid_p   mid_n   mid_tp   mid_tn   track vdda 0  gruvic_sampler
 xminus  minus_p minus_n minus_tp minus_tn track vdda 0  gruvic_sampler
 
 * DAC with every control low and comparator in reset
-xdac_plus   plus_tp  plus_tn  0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0  vdda vref 0  gruvic_cdac
-xdac_mid    mid_tp   mid_tn   0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0  vdda vref 0  gruvic_cdac
-xdac_minus  minus_tp minus_tn 0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0  vdda vref 0  gruvic_cdac
+xdac_plus   plus_tp  plus_tn  0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0 0 0  vdda vref 0  gruvic_cdac
+xdac_mid    mid_tp   mid_tn   0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0 0 0  vdda vref 0  gruvic_cdac
+xdac_minus  minus_tp minus_tn 0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0 0 0  vdda vref 0  gruvic_cdac
 xcomp_plus   plus_tp  plus_tn  0 plus_op  plus_on  vdda 0  gruvic_comparator
 xcomp_mid    mid_tp   mid_tn   0 mid_op   mid_on   vdda 0  gruvic_comparator
 xcomp_minus  minus_tp minus_tn 0 minus_op minus_on vdda 0  gruvic_comparator

@@ -262,7 +262,7 @@ def schedule_difference(first, second):
 SHAPE = {
     "corner": str, "seed": float,
     "comparator": {"offset_a_mv": float, "offset_b_mv": float, "noise_mv": float, "noise_note": str},
-    "cdac": {side: {"weights_lsb": [float] * 7, "dither_lsb": [float] * 2, "cp_ratio_pct": float}
+    "cdac": {side: {"weights_lsb": [float] * 7, "dither_lsb": [float] * 4, "cp_ratio_pct": float}
              for side in ("a", "b")},
     "sampling": {"straight": [float] * 6, "crossed": [float] * 6,
                  "rms_residual_mv": {"straight": float, "crossed": float},
@@ -304,7 +304,7 @@ def write(folder, params):
 def cdac_side(found, side):
     weights = [found[f"weight{bit}_{side}_lsb"] for bit in range(7)]
     return {"weights_lsb": weights,
-            "dither_lsb": [found[f"dither0_{side}_lsb"], found[f"dither1_{side}_lsb"]],
+            "dither_lsb": [found[f"dither{bit}_{side}_lsb"] for bit in range(4)],
             "cp_ratio_pct": 100 * (64 / weights[6] - 1)}
 
 
@@ -328,7 +328,7 @@ def simulate(folder, root, header, netlist, corner=None, seed=None, cpu=None):
     noise_mv = 1e3 * integrated_noise(*read_noise(folder / "comparator_noise" / "noise.txt"), window)
 
     steps = figures(run("cdac_steps"), [f"{name}_{side}_lsb" for side in ("a", "b")
-                                        for name in [f"weight{bit}" for bit in range(7)] + ["dither0", "dither1"]])
+                                        for name in [f"weight{bit}" for bit in range(7)] + [f"dither{bit}" for bit in range(4)]])
 
     run("sampling")
     fitted = sampling(*read_sampling(folder / "sampling" / "sampling.txt"))

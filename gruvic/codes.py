@@ -28,15 +28,22 @@ class Conversion:
     @property
     def value(self):
         """Code with the dither taken out, in LSB; the chop sign flips it."""
-        return self.code - self.chop * self.dither / 4
+        return self.code - self.chop * dither_quarters(self.dither) / 4
+
+
+def dither_quarters(bits):
+    """Dither level in quarter LSB: DITHER0 to DITHER2 add 1/4, 1/2 and 1 LSB,
+    DITHER3 takes 1 LSB away."""
+    return (bits & 1) + 2 * ((bits >> 1) & 1) + 4 * ((bits >> 2) & 1) - 4 * ((bits >> 3) & 1)
 
 
 #------------------------------------------------------------------------------
 # Reading the logic's outputs
 #------------------------------------------------------------------------------
-CODE_BITS = ["c12", "c11", "c10", "c9", "c8", "c7", "c6", "c5"]
-SIGNALS = {"valid": "c4", "channel": "c3", "chop": "c2", "dither1": "c1", "dither0": "c0",
-           "track_a": "a19", "track_b": "b19", "mode": "d_mode"}
+CODE_BITS = ["c14", "c13", "c12", "c11", "c10", "c9", "c8", "c7"]
+SIGNALS = {"valid": "c6", "channel": "c5", "chop": "c4",
+           "dither3": "c3", "dither2": "c2", "dither1": "c1", "dither0": "c0",
+           "track_a": "a21", "track_b": "b21", "mode": "d_mode"}
 
 
 def conversions(traces):
@@ -58,7 +65,7 @@ def conversions(traces):
             code = sum(traces[name].at(strobe) << (7 - index) for index, name in enumerate(CODE_BITS))
             channel = signal["channel"].at(strobe)
             chop = -1 if signal["chop"].at(strobe) else 1
-            dither = 2 * signal["dither1"].at(strobe) + signal["dither0"].at(strobe)
+            dither = sum(signal[f"dither{bit}"].at(strobe) << bit for bit in range(4))
         except vcd.VcdError as error:
             raise CodeError(f"unreadable code at {strobe:g} s: {error}") from None
         before = [time for time in falls[channel] if time < strobe]

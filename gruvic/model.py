@@ -47,8 +47,8 @@ def plusargs(params, seed):
                 f"+noise_mv={comparator['noise_mv']:.9g}", f"+seed={seed}"]
         for channel in ("a", "b"):
             weights, dither = cdac[channel]["weights_lsb"], cdac[channel]["dither_lsb"]
-            if len(weights) != 7 or len(dither) != 2:
-                raise ModelError(f"channel {channel}: 7 weights and 2 dither steps needed")
+            if len(weights) != 7 or len(dither) != 4:
+                raise ModelError(f"channel {channel}: 7 weights and 4 dither steps needed")
             args += [f"+{channel}_weight{k}_lsb={value:.9g}" for k, value in enumerate(weights)]
             args += [f"+{channel}_dither{k}_lsb={value:.9g}" for k, value in enumerate(dither)]
         for sign in ("straight", "crossed"):

@@ -14,15 +14,15 @@ module gruvic_model;
     gruvic_model_notch notch_a ();
     gruvic_model_notch notch_b ();
 
-    string record, source, out_name, list_name;
-    int    count, window, bin, file;
+    string record, source, out_name, list_name, trace_name;
+    int    count, window, bin, file, trace, trace_every;
     real   amplitude, level, phase, rate;
 
     //--------------------------------------------------------------------------
     // One conversion
     //--------------------------------------------------------------------------
     function automatic logic [7:0] convert(input bit channel, input real x, input real slope,
-                                           input logic chop, input logic [1:0] dither);
+                                           input logic chop, input logic [3:0] dither);
         return channel ? channel_b.convert(x, slope, chop, dither)
                        : channel_a.convert(x, slope, chop, dither);
     endfunction
@@ -37,7 +37,7 @@ module gruvic_model;
         real        time_s, x, slope, omega;
         bit         channel;
         logic       chop;
-        logic [1:0] dither;
+        logic [3:0] dither;
         logic [7:0] code;
         int         corrected, uncorrected;
         omega = 2.0 * PI * rate * real'(bin) / real'(window);
@@ -63,6 +63,8 @@ module gruvic_model;
             if (index >= count - window)
                 $fwrite(file, "%0d %0d %0d %0d %0d %0d %0d\n", index, channel, chop, dither,
                         code, corrected, uncorrected);
+            if (trace != 0 && index % trace_every == 0)
+                $fwrite(trace, "%0d %.6f %.6f\n", index, notch_a.estimate_lsb(), notch_b.estimate_lsb());
         end
         $display("offset_a_estimate_lsb = %.6f", notch_a.estimate_lsb());
         $display("offset_b_estimate_lsb = %.6f", notch_b.estimate_lsb());
@@ -82,9 +84,9 @@ module gruvic_model;
             found = $fscanf(list, "%d %f %f %d %d\n", channel, x, slope, chop, dither);
             if (found == -1) break;
             line++;
-            if (found != 5 || channel > 1 || chop > 1 || dither > 3)
+            if (found != 5 || channel > 1 || chop > 1 || dither > 15)
                 $fatal(1, "model: %s line %0d is not 'channel input slope chop dither'", list_name, line);
-            code = convert(channel[0], x, slope, chop[0], dither[1:0]);
+            code = convert(channel[0], x, slope, chop[0], dither[3:0]);
             $fwrite(file, "%0d\n", code);
         end
         $fclose(list);
@@ -110,6 +112,13 @@ module gruvic_model;
             if (!$value$plusargs("window=%d", window)) window = 1 << 14;
             if (!$value$plusargs("phase=%f", phase))  phase = 0.3;
             rate = (record == "interleaved") ? 10e6 : 5e6;
+            // optional trace of the notch estimates, for plots
+            trace = 0;
+            if ($value$plusargs("trace=%s", trace_name)) begin
+                if (!$value$plusargs("trace_every=%d", trace_every) || trace_every < 1) trace_every = 4096;
+                trace = $fopen(trace_name, "w");
+                if (trace == 0) $fatal(1, "model: can't write %s", trace_name);
+            end
             if (source == "sine") begin
                 if (!$value$plusargs("amplitude_v=%f", amplitude)) $fatal(1, "model: no +amplitude_v");
                 if (!$value$plusargs("bin=%d", bin)) $fatal(1, "model: no +bin");
@@ -119,6 +128,7 @@ module gruvic_model;
                 $fatal(1, "model: +input=%s is neither sine nor dc", source);
             if (window > count) $fatal(1, "model: window of %0d beyond %0d conversions", window, count);
             run_record();
+            if (trace != 0) $fclose(trace);
         end else
             $fatal(1, "model: +record=%s is not interleaved, single or list", record);
 

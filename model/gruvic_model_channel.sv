@@ -15,7 +15,7 @@ module gruvic_model_channel #(
     real offset_v;
     real noise_v;
     real weight_v [7];
-    real dither_v [2];
+    real dither_v [4];
     real straight_mv [6];
     real crossed_mv  [6];
     bit  noisy = 1'b1;
@@ -40,7 +40,7 @@ module gruvic_model_channel #(
         noise_v  = 1e-3 * required("noise_mv");
         for (int k = 0; k < 7; k++)
             weight_v[k] = LSB_V * required($sformatf("%s_weight%0d_lsb", NAME, k));
-        for (int k = 0; k < 2; k++)
+        for (int k = 0; k < 4; k++)
             dither_v[k] = LSB_V * required($sformatf("%s_dither%0d_lsb", NAME, k));
         for (int k = 0; k < 6; k++) begin
             straight_mv[k] = required($sformatf("straight%0d_mv", k));
@@ -75,10 +75,12 @@ module gruvic_model_channel #(
     // with its own noise draw. A decision of 1 steps the next weight down,
     // a 0 steps it up. The output chopper mirrors by inversion.
     function automatic logic [7:0] convert(input real x, input real slope,
-                                           input logic chop, input logic [1:0] dither);
+                                           input logic chop, input logic [3:0] dither);
         logic [7:0] code;
         real        residue;
-        residue = held(x, slope, chop) + dither[1] * dither_v[1] + dither[0] * dither_v[0];
+        residue = held(x, slope, chop);
+        for (int k = 0; k < 4; k++)
+            if (dither[k]) residue = residue + dither_v[k];
         for (int bit_index = 7; bit_index >= 0; bit_index--) begin
             code[bit_index] = residue + (noisy ? noise_v * noise.gauss() : 0.0) > offset_v;
             if (bit_index > 0)

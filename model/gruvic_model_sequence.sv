@@ -14,11 +14,11 @@ module gruvic_model_sequence;
         dither_lfsr = gruvic_sequence_pkg::DITHER_SEED;
     endtask
 
-    task automatic next(output logic chop, output logic [1:0] dither);
+    task automatic next(output logic chop, output logic [3:0] dither);
         chop        = gruvic_sequence_pkg::chop_bit(chop_lfsr);
         dither      = gruvic_sequence_pkg::dither_bits(dither_lfsr);
         chop_lfsr   = {chop_lfsr[21:0], chop};
-        dither_lfsr = {dither_lfsr[29:0], dither[0]};
+        dither_lfsr = gruvic_sequence_pkg::dither_step(dither_lfsr, dither);
     endtask
 
 endmodule

@@ -19,13 +19,13 @@ module gruvic_control (
     output logic [6:0] phigh_b,
     output logic [6:0] nhigh_a,
     output logic [6:0] nhigh_b,
-    output logic [1:0] dither_a,
-    output logic [1:0] dither_b,
+    output logic [3:0] dither_a,
+    output logic [3:0] dither_b,
     output logic [7:0] code,
     output logic       code_valid,
     output logic       code_channel,
     output logic       code_chop,
-    output logic [1:0] code_dither
+    output logic [3:0] code_dither
 );
 
     //--------------------------------------------------------------------------
@@ -76,7 +76,7 @@ module gruvic_control (
     logic        start_a;
     logic        start_b;
     logic        chop_next;
-    logic [1:0]  dither_next;
+    logic [3:0]  dither_next;
 
     assign start_a     = (cycle == 18);
     assign start_b     = (cycle_b == 18) && !mode_sync[1];
@@ -89,7 +89,7 @@ module gruvic_control (
             dither_lfsr <= gruvic_sequence_pkg::DITHER_SEED;
         end else if (start_a || start_b) begin
             chop_lfsr   <= {chop_lfsr[21:0], chop_next};
-            dither_lfsr <= {dither_lfsr[29:0], dither_next[0]};
+            dither_lfsr <= gruvic_sequence_pkg::dither_step(dither_lfsr, dither_next);
         end
 
     //--------------------------------------------------------------------------
@@ -98,7 +98,7 @@ module gruvic_control (
     logic [7:0] code_a, code_b;
     logic       done_a, done_b;
     logic       chop_sign_a, chop_sign_b;
-    logic [1:0] dither_used_a, dither_used_b;
+    logic [3:0] dither_used_a, dither_used_b;
 
     gruvic_sar sar_a (
         .clk, .reset_n, .cycle(cycle), .idle(1'b0),
@@ -127,7 +127,7 @@ module gruvic_control (
             code_valid   <= 1'b0;
             code_channel <= 1'b0;
             code_chop    <= 1'b0;
-            code_dither  <= 2'd0;
+            code_dither  <= 4'd0;
         end else begin
             code_valid <= done_a || done_b;
             if (done_a) begin

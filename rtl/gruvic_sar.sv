@@ -8,7 +8,7 @@ module gruvic_sar (
     input  logic       idle,
     input  logic       start,
     input  logic       chop_next,
-    input  logic [1:0] dither_next,
+    input  logic [3:0] dither_next,
     input  logic       dec,
     output logic       track,
     output logic       cclk,
@@ -16,11 +16,11 @@ module gruvic_sar (
     output logic       chopen,
     output logic [6:0] phigh,
     output logic [6:0] nhigh,
-    output logic [1:0] dither,
+    output logic [3:0] dither,
     output logic [7:0] code,
     output logic       done,
     output logic       chop_used,
-    output logic [1:0] dither_used
+    output logic [3:0] dither_used
 );
 
     logic [4:0] next;
@@ -28,7 +28,7 @@ module gruvic_sar (
     logic       window;
     logic       primed;
     logic       tracked;
-    logic [1:0] dither_held;
+    logic [3:0] dither_held;
     logic [2:0] bit_index;
 
     assign next      = (cycle == 19) ? 5'd0 : cycle + 5'd1;
@@ -47,7 +47,7 @@ module gruvic_sar (
             track       <= 1'b0;
             chopen      <= 1'b0;
             chop        <= 1'b0;
-            dither_held <= 2'd0;
+            dither_held <= 4'd0;
         end else begin
             track  <= !idle && (next <= 8);
             chopen <= !idle && (next <= 9);
@@ -67,16 +67,16 @@ module gruvic_sar (
             window      <= 1'b0;
             phigh       <= 7'd0;
             nhigh       <= 7'd0;
-            dither      <= 2'd0;
+            dither      <= 4'd0;
             code        <= 8'd0;
             done        <= 1'b0;
             primed      <= 1'b0;
             tracked     <= 1'b0;
             chop_used   <= 1'b0;
-            dither_used <= 2'd0;
+            dither_used <= 4'd0;
         end else begin
             window <= !idle && (next >= 10) && (next <= 17);
-            dither <= (!idle && (next >= 10) && (next <= 17)) ? dither_held : 2'd0;
+            dither <= (!idle && (next >= 10) && (next <= 17)) ? dither_held : 4'd0;
             done   <= 1'b0;
             // A channel marks nothing valid before it has completed one
             // conversion that tracked. After reset, B starts in its

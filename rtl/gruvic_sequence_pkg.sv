@@ -15,9 +15,15 @@ package gruvic_sequence_pkg;
         return state[22] ^ state[17];
     endfunction
 
-    // x^31 + x^28 + 1, two bits a step: the oldest bit and the new one
-    function automatic logic [1:0] dither_bits(input logic [30:0] state);
-        return {state[0], state[30] ^ state[27]};
+    // x^31 + x^28 + 1, four steps at once, which its taps allow: bit 0 is
+    // the first new bit. The register takes them as {state[26:0], bit 0,
+    // bit 1, bit 2, bit 3}.
+    function automatic logic [3:0] dither_bits(input logic [30:0] state);
+        return {state[27] ^ state[24], state[28] ^ state[25], state[29] ^ state[26], state[30] ^ state[27]};
+    endfunction
+
+    function automatic logic [30:0] dither_step(input logic [30:0] state, input logic [3:0] bits);
+        return {state[26:0], bits[0], bits[1], bits[2], bits[3]};
     endfunction
 
     /* verilator lint_on UNUSEDSIGNAL */

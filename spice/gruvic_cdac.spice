@@ -82,7 +82,7 @@ xmn_pb         bottom_pb  nhigh_bar  vssa  vssa  sg13_lv_nmos  w={wdrv_n}  l=0.1
 *==============================================================================
 
 .subckt gruvic_cdac topp topn phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
-+ nhigh6 nhigh5 nhigh4 nhigh3 nhigh2 nhigh1 nhigh0 dither1 dither0 vdda vref vssa
++ nhigh6 nhigh5 nhigh4 nhigh3 nhigh2 nhigh1 nhigh0 dither3 dither2 dither1 dither0 vdda vref vssa
 
 * weight slices
 * Weight 6: a 4 um PMOS is 1 kohm at 0.8 V of gate drive, 0.4 ns on 404 fF.
@@ -101,6 +101,12 @@ xslice0  phigh0 nhigh0  bottom_p0a bottom_p0b bottom_n0a bottom_n0b  vdda vref v
 
 * dither buffers and drivers
 * One inverter before each driver, so DITHER high puts its plate at VREF.
+* DITHER3 raises a plate on the N side, so its step is negative and the
+* dither is centred: -1 to +1.75 LSB.
+xmp_dither3_bar  dither3_bar  dither3      vdda  vdda  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmn_dither3_bar  dither3_bar  dither3      vssa  vssa  sg13_lv_nmos  w=0.25u  l=0.13u  as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+xmp_dither2_bar  dither2_bar  dither2      vdda  vdda  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmn_dither2_bar  dither2_bar  dither2      vssa  vssa  sg13_lv_nmos  w=0.25u  l=0.13u  as=0.085p ad=0.085p ps=1.18u  pd=1.18u
 xmp_dither1_bar  dither1_bar  dither1      vdda  vdda  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmn_dither1_bar  dither1_bar  dither1      vssa  vssa  sg13_lv_nmos  w=0.25u  l=0.13u  as=0.085p ad=0.085p ps=1.18u  pd=1.18u
 xmp_dither0_bar  dither0_bar  dither0      vdda  vdda  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -109,6 +115,11 @@ xmp_pd1          bottom_pd1   dither1_bar  vref  vref  sg13_lv_pmos  w=0.5u   l=
 xmn_pd1          bottom_pd1   dither1_bar  vssa  vssa  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 xmp_pd0          bottom_pd0   dither0_bar  vref  vref  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmn_pd0          bottom_pd0   dither0_bar  vssa  vssa  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+* The 1 LSB steps load their drivers no more than weight 1 does.
+xmp_pd2          bottom_pd2   dither2_bar  vref  vref  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmn_pd2          bottom_pd2   dither2_bar  vssa  vssa  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+xmp_nd3          bottom_nd3   dither3_bar  vref  vref  sg13_lv_pmos  w=0.5u   l=0.13u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmn_nd3          bottom_nd3   dither3_bar  vssa  vssa  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 
 * capacitor arrays
 * PLUS, the MIM top plate, faces the top-plate net because its parasitic to
@@ -129,8 +140,7 @@ xc_p1a  topp  bottom_p1a  gruvic_cdac_units2
 xc_p1b  topp  bottom_p1b  gruvic_cdac_units2
 xc_p0a  topp  bottom_p0a  gruvic_cdac_units1
 xc_p0b  topp  bottom_p0b  gruvic_cdac_units1
-xc_pdummy_ref  topp  vref  gruvic_cdac_units1
-xc_pdummy_gnd  topp  vssa  gruvic_cdac_units1
+xc_pd2  topp  bottom_pd2  gruvic_cdac_units2
 xc_pd1  topp  bottom_pd1  gruvic_cdac_units1
 * A 1.4 um square is half of a 2 um square within 0.1%, perimeter included.
 xc_pd0  topp  bottom_pd0  cap_cmim  w=1.4u  l=1.4u
@@ -150,9 +160,8 @@ xc_n1a  topn  bottom_n1a  gruvic_cdac_units2
 xc_n1b  topn  bottom_n1b  gruvic_cdac_units2
 xc_n0a  topn  bottom_n0a  gruvic_cdac_units1
 xc_n0b  topn  bottom_n0b  gruvic_cdac_units1
-xc_ndummy_ref  topn  vref  gruvic_cdac_units1
-xc_ndummy_gnd  topn  vssa  gruvic_cdac_units1
-* fixed copies of the dither capacitors
+xc_nd3  topn  bottom_nd3  gruvic_cdac_units2
+* fixed copies of the fine dither capacitors
 xc_nd1  topn  vssa  gruvic_cdac_units1
 xc_nd0  topn  vssa  cap_cmim  w=1.4u  l=1.4u
 

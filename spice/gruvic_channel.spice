@@ -4,7 +4,7 @@
 .subckt gruvic_channel inp inn chop chopen track cclk
 + phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
 + nhigh6 nhigh5 nhigh4 nhigh3 nhigh2 nhigh1 nhigh0
-+ dither1 dither0 outp outn vdda vref vssa
++ dither3 dither2 dither1 dither0 outp outn vdda vref vssa
 
 * input resistors
 * 2 x 13 um rsil is about 50 ohm with its contacts. It keeps the other
@@ -21,7 +21,7 @@ xsamp  chop_p chop_n topp topn track vdda vssa          gruvic_sampler
 xdac   topp topn
 +      phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
 +      nhigh6 nhigh5 nhigh4 nhigh3 nhigh2 nhigh1 nhigh0
-+      dither1 dither0 vdda vref vssa                   gruvic_cdac
++      dither3 dither2 dither1 dither0 vdda vref vssa       gruvic_cdac
 
 * comparator
 xcomp  topp topn cclk outp outn vdda vssa               gruvic_comparator

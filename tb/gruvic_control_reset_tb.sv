@@ -12,7 +12,7 @@ module gruvic_control_reset_tb;
     logic       dec_b = 1'bx;
     logic       track_a, track_b, cclk_a, cclk_b, chop_a, chop_b, chopen_a, chopen_b;
     logic [6:0] phigh_a, phigh_b, nhigh_a, nhigh_b;
-    logic [1:0] dither_a, dither_b, code_dither;
+    logic [3:0] dither_a, dither_b, code_dither;
     logic [7:0] code;
     logic       code_valid, code_channel, code_chop;
 
@@ -20,7 +20,7 @@ module gruvic_control_reset_tb;
 
     always #5 clk = ~clk;
 
-    wire [60:0] outputs = {track_a, track_b, cclk_a, cclk_b, chop_a, chop_b, chopen_a, chopen_b,
+    wire [58:0] outputs = {track_a, track_b, cclk_a, cclk_b, chop_a, chop_b, chopen_a, chopen_b,
                            phigh_a, phigh_b, nhigh_a, nhigh_b, dither_a, dither_b,
                            code, code_valid, code_channel, code_chop, code_dither};
 

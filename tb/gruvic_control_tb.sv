@@ -15,7 +15,7 @@ module gruvic_control_tb;
     logic       dec_b = 1'b0;
     logic       track_a, track_b, cclk_a, cclk_b, chop_a, chop_b, chopen_a, chopen_b;
     logic [6:0] phigh_a, phigh_b, nhigh_a, nhigh_b;
-    logic [1:0] dither_a, dither_b, code_dither;
+    logic [3:0] dither_a, dither_b, code_dither;
     logic [7:0] code;
     logic       code_valid, code_channel, code_chop;
 
@@ -67,12 +67,12 @@ module gruvic_control_tb;
     // are read inside the logic; a channel's first conversion after reset
     // tracks with the reset values.
     logic       next_chop [2];
-    logic [1:0] next_dither [2];
+    logic [3:0] next_dither [2];
 
     always @(posedge clk) begin
         if (rst_n === 1'b1 && (dut.start_a || dut.start_b)) begin
             logic       chop;
-            logic [1:0] dither;
+            logic [3:0] dither;
             signs.next(chop, dither);
             if (dut.start_a) begin
                 next_chop[0] <= chop;
@@ -93,14 +93,14 @@ module gruvic_control_tb;
     real held [2];
 
     function automatic real residue(input bit channel, input logic [6:0] phigh, input logic [6:0] nhigh,
-                                    input logic [1:0] dither);
+                                    input logic [3:0] dither);
         real value;
         value = held[channel];
         for (int k = 0; k < 7; k++) begin
             if (phigh[k]) value -= (channel ? model_b.weight_v[k] : model_a.weight_v[k]);
             if (nhigh[k]) value += (channel ? model_b.weight_v[k] : model_a.weight_v[k]);
         end
-        for (int k = 0; k < 2; k++)
+        for (int k = 0; k < 4; k++)
             if (dither[k]) value += (channel ? model_b.dither_v[k] : model_a.dither_v[k]);
         return value;
     endfunction
@@ -117,7 +117,7 @@ module gruvic_control_tb;
     typedef struct {
         logic [7:0] code;
         logic       chop;
-        logic [1:0] dither;
+        logic [3:0] dither;
         integer     due;
     } expected_t;
 
@@ -169,7 +169,7 @@ module gruvic_control_tb;
                 tracked[channel] = 0;
                 idle[channel] = 0;
                 next_chop[channel] = 1'b0;
-                next_dither[channel] = 2'd0;
+                next_dither[channel] = 4'd0;
             end
             signs.restart();
         end else begin

@@ -7,6 +7,8 @@ import math
 
 import numpy as np
 
+from gruvic import codes
+
 LSB = 1.6 / 256
 FRAME = 200e-9
 TRACK = 90e-9
@@ -14,7 +16,7 @@ TRACK = 90e-9
 
 def ideal_code(volts, chop, dither, gain=1.0, offset_lsb=0.0):
     """Raw SAR code of the chopped, dithered input, and the logic's mirror."""
-    level = chop * volts * gain / LSB + 128 + dither / 4 + offset_lsb
+    level = chop * volts * gain / LSB + 128 + codes.dither_quarters(dither) / 4 + offset_lsb
     raw = int(min(255, max(0, math.floor(level))))
     return raw if chop > 0 else 255 - raw
 
@@ -30,16 +32,19 @@ class Run:
         self.modes = []
 
     def convert(self, first=226e-9, gain=1.0, offset_lsb=0.0, single=None, swap_chop_flag=False,
-                no_mirror=False, wrong_edge=False, bad=None):
+                no_mirror=False, wrong_edge=False, bad=None, coarse_dither_up=False):
         """Conversions every 100 ns, alternating B and A, as the logic makes them."""
         rng = np.random.default_rng(7)
         time, channel = first, 1
         while time < self.stop - 120e-9:
             idle = single and single[0] + FRAME < time < single[1] and channel == 1
             chop = int(rng.choice([-1, 1]))
-            dither = int(rng.integers(4))
+            dither = int(rng.integers(16))
             sampled = time - TRACK if wrong_edge else time
             code = ideal_code(self.source(sampled), chop, dither, gain, offset_lsb)
+            # DITHER3 wired to raise the code, where the logic's reader takes it away
+            if coarse_dither_up and dither & 8:
+                code = max(0, min(255, code + 2 * chop))
             if no_mirror and chop < 0:
                 code = 255 - code
             if bad and abs(time - bad[0]) < 1e-12:
@@ -62,7 +67,8 @@ class Run:
         return folder
 
     def _vcd(self, path, skip, length):
-        names = ["d_clk", "a19", "b19", "c12", "c11", "c10", "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "d_mode"]
+        names = ["d_clk", "a21", "b21", "c14", "c13", "c12", "c11", "c10", "c9", "c8", "c7", "c6", "c5", "c4", "c3",
+                 "c2", "c1", "c0", "d_mode"]
         codes = {name: chr(33 + index) for index, name in enumerate(names)}
         changes = {}
 
@@ -75,19 +81,19 @@ class Run:
             time -= skip
             if not 320e-9 < time < length - 120e-9:
                 continue
-            track = "b19" if channel else "a19"
+            track = "b21" if channel else "a21"
             put(time - TRACK, track, 1)
             put(time, track, 0)
             strobe = time + 100e-9
             bits = [(code >> (7 - index)) & 1 for index in range(8)]
             for name, level in zip(names[3:11], bits):
                 put(strobe, name, level)
-            put(strobe, "c4", 1)
-            put(strobe + 10e-9, "c4", 0)
-            put(strobe, "c3", channel)
-            put(strobe, "c2", 1 if chop < 0 else 0)
-            put(strobe, "c1", dither >> 1)
-            put(strobe, "c0", dither & 1)
+            put(strobe, "c6", 1)
+            put(strobe + 10e-9, "c6", 0)
+            put(strobe, "c5", channel)
+            put(strobe, "c4", 1 if chop < 0 else 0)
+            for bit in range(4):
+                put(strobe, f"c{bit}", (dither >> bit) & 1)
         for time, level in self.modes:
             if 0 < time - skip < length:
                 put(time - skip, "d_mode", level)

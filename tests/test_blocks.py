@@ -218,7 +218,7 @@ def test_model_decks_hold_the_parameters_that_the_check_sets():
 # Parameter file
 #------------------------------------------------------------------------------
 def parameters():
-    side = {"weights_lsb": [0.967, 1.93, 3.87, 7.74, 15.5, 31.0, 61.9], "dither_lsb": [0.242, 0.484],
+    side = {"weights_lsb": [0.967, 1.93, 3.87, 7.74, 15.5, 31.0, 61.9], "dither_lsb": [0.242, 0.484, 0.967, 1.934],
             "cp_ratio_pct": 3.38}
     return {"corner": "typ", "seed": 0.0,
             "comparator": {"offset_a_mv": -1.6, "offset_b_mv": 2.1, "noise_mv": 0.22, "noise_note": "estimate"},
@@ -262,7 +262,8 @@ def test_writer_refuses_wrong_values(tmp_path, change):
 
 def test_parasitic_ratio_from_the_largest_weight():
     found = {f"weight{bit}_a_lsb": 2.0 ** bit for bit in range(6)}
-    found.update({"weight6_a_lsb": 64 / 1.04, "dither0_a_lsb": 0.25, "dither1_a_lsb": 0.5})
+    found.update({"weight6_a_lsb": 64 / 1.04, "dither0_a_lsb": 0.25, "dither1_a_lsb": 0.5,
+                  "dither2_a_lsb": 1.0, "dither3_a_lsb": 2.0})
     side = blocks.cdac_side(found, "a")
     assert side["cp_ratio_pct"] == pytest.approx(4.0)
-    assert side["dither_lsb"] == [0.25, 0.5]
+    assert side["dither_lsb"] == [0.25, 0.5, 1.0, 2.0]

@@ -62,6 +62,16 @@ def test_missing_output_mirror_fails(tmp_path):
     assert figures(tmp_path, no_mirror=True)["code_error_lsb"] > 1
 
 
+def test_coarse_dither_of_the_wrong_sign_fails(tmp_path):
+    assert figures(tmp_path, coarse_dither_up=True)["code_error_lsb"] > 1
+
+
+@pytest.mark.parametrize("chop, dither, value", [(1, 0b0100, 99), (-1, 0b0100, 101), (1, 0b1000, 101),
+                                                 (-1, 0b1000, 99), (1, 0b0011, 99.25), (-1, 0b1111, 100.75)])
+def test_dither_levels_are_taken_out_with_the_chop_sign(chop, dither, value):
+    assert codes.Conversion(0.0, 100, 0, chop, dither).value == value
+
+
 def test_sampling_on_the_wrong_edge_fails(tmp_path):
     assert figures(tmp_path, wrong_edge=True)["code_error_lsb"] > 1
 

@@ -15,7 +15,7 @@ LSB_V = 1.6 / 256
 
 IDEAL = {
     "comparator": {"offset_a_mv": 0.0, "offset_b_mv": 0.0, "noise_mv": 0.0},
-    "cdac": {channel: {"weights_lsb": [2.0**k for k in range(7)], "dither_lsb": [0.25, 0.5]} for channel in "ab"},
+    "cdac": {channel: {"weights_lsb": [2.0**k for k in range(7)], "dither_lsb": [0.25, 0.5, 1.0, -1.0]} for channel in "ab"},
     "sampling": {"straight": [0.0] * 6, "crossed": [0.0] * 6},
 }
 
@@ -44,10 +44,13 @@ def test_over_range_clips_without_wrapping(tmp_path, chop):
     assert convert_list(tmp_path, [(1, 1.0, chop, 0), (1, -1.0, chop, 0)]) == [255, 0]
 
 
-def test_dither_raises_the_code_by_its_steps(tmp_path):
-    # 0.3 LSB above a threshold: dither 0 and 1 stay, 3 (3/4 LSB) crosses it
+def test_dither_moves_the_code_by_its_steps(tmp_path):
+    # 0.3 LSB below a threshold: DITHER0 (1/4 LSB) stays, DITHER1 (1/2 LSB)
+    # crosses it, DITHER2 (1 LSB) too, DITHER3 (-1 LSB) falls one code, all
+    # four (+0.75 LSB) cross it
     x = (128 - 128 - 0.3) * LSB_V
-    assert convert_list(tmp_path, [(0, x, 0, 0), (0, x, 0, 1), (0, x, 0, 2), (0, x, 0, 3)]) == [127, 127, 128, 128]
+    dithers = [0, 1, 2, 4, 8, 15]
+    assert convert_list(tmp_path, [(0, x, 0, dither) for dither in dithers]) == [127, 127, 128, 128, 126, 128]
 
 
 def test_comparator_offset_shifts_the_codes(tmp_path):

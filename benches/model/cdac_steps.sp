@@ -39,7 +39,7 @@ rclk_a      clk_drive    clk_a    200
 xsampler_a  inp_a  inn_a  topp_a  topn_a  track_a  vdda  0  gruvic_sampler
 xcompare_a  topp_a  topn_a  clk_a  compp_a  compn_a  vdda  0  gruvic_comparator
 xdac_a      topp_a topn_a phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
-+           low low low low low low low dither1 dither0  vdda vref 0  gruvic_cdac
++           low low low low low low low dither3 dither2 dither1 dither0  vdda vref 0  gruvic_cdac
 
 * channel B
 rsource_pb  cm  inp_b  25
@@ -49,14 +49,14 @@ rclk_b      clk_drive    clk_b    200
 xsampler_b  inp_b  inn_b  topp_b  topn_b  track_b  vdda  0  gruvic_sampler
 xcompare_b  topp_b  topn_b  clk_b  compp_b  compn_b  vdda  0  gruvic_comparator
 xdac_b      topp_b topn_b phigh6 phigh5 phigh4 phigh3 phigh2 phigh1 phigh0
-+           low low low low low low low dither1 dither0  vdda vref 0  gruvic_cdac
++           low low low low low low low dither3 dither2 dither1 dither0  vdda vref 0  gruvic_cdac
 
 *==============================================================================
 * DAC controls, 100 ps edges behind 200 ohm
 *==============================================================================
 
-* PHIGH0 to PHIGH6, DITHER1 and DITHER0 in turn, each high for 10 ns, from
-* 35 ns on, 20 ns apart. Both DACs take the same controls.
+* PHIGH0 to PHIGH6, DITHER1, DITHER0, DITHER3 and DITHER2 in turn, each high
+* for 10 ns, from 35 ns on, 20 ns apart. Both DACs take the same controls.
 vphigh0   phigh0_drive   0  pwl(0 0  35n 0 {35n+edge}  {vdd}  45n {vdd} {45n+edge}  0)
 vphigh1   phigh1_drive   0  pwl(0 0  55n 0 {55n+edge}  {vdd}  65n {vdd} {65n+edge}  0)
 vphigh2   phigh2_drive   0  pwl(0 0  75n 0 {75n+edge}  {vdd}  85n {vdd} {85n+edge}  0)
@@ -66,6 +66,8 @@ vphigh5   phigh5_drive   0  pwl(0 0 135n 0 {135n+edge} {vdd} 145n {vdd} {145n+ed
 vphigh6   phigh6_drive   0  pwl(0 0 155n 0 {155n+edge} {vdd} 165n {vdd} {165n+edge} 0)
 vdither1  dither1_drive  0  pwl(0 0 175n 0 {175n+edge} {vdd} 185n {vdd} {185n+edge} 0)
 vdither0  dither0_drive  0  pwl(0 0 195n 0 {195n+edge} {vdd} 205n {vdd} {205n+edge} 0)
+vdither3  dither3_drive  0  pwl(0 0 215n 0 {215n+edge} {vdd} 225n {vdd} {225n+edge} 0)
+vdither2  dither2_drive  0  pwl(0 0 235n 0 {235n+edge} {vdd} 245n {vdd} {245n+edge} 0)
 vlow      low_drive      0  0
 
 rphigh0   phigh0_drive   phigh0   200
@@ -77,12 +79,14 @@ rphigh5   phigh5_drive   phigh5   200
 rphigh6   phigh6_drive   phigh6   200
 rdither1  dither1_drive  dither1  200
 rdither0  dither0_drive  dither0  200
+rdither3  dither3_drive  dither3  200
+rdither2  dither2_drive  dither2  200
 rlow      low_drive      low      200
 
 .control
 set num_threads=1
 save v(topp_a) v(topn_a) v(topp_b) v(topn_b)
-tran 1n 215n uic
+tran 1n 255n uic
 
 *==============================================================================
 * Steps
@@ -97,7 +101,7 @@ let failed = 0
 foreach side a b
   let vdiff = v(topp_{$side}) - v(topn_{$side})
   let k = 0
-  foreach name weight0 weight1 weight2 weight3 weight4 weight5 weight6 dither1 dither0
+  foreach name weight0 weight1 weight2 weight3 weight4 weight5 weight6 dither1 dither0 dither3 dither2
     let start  = 35n + 20n*k
     let t_base = start - 0.2n
     let t_high = start + 9.8n

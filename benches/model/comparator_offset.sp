@@ -112,7 +112,7 @@ xrinp_a  rinp_a  inp_a  vssa  rsil  w=2u  l=13u
 xrinn_a  rinn_a  inn_a  vssa  rsil  w=2u  l=13u
 
 xsamp_a  inp_a  inn_a  topp_a  topn_a  track  vdda  vssa  gruvic_sampler
-xdac_a   topp_a  topn_a  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl ctl ctl ctl  ctl ctl
+xdac_a   topp_a  topn_a  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl
 +        vdda  vref  vssa  gruvic_cdac
 
 *==============================================================================
@@ -149,7 +149,7 @@ xrinp_b  rinp_b  inp_b  vssa  rsil  w=2u  l=13u
 xrinn_b  rinn_b  inn_b  vssa  rsil  w=2u  l=13u
 
 xsamp_b  inp_b  inn_b  topp_b  topn_b  track  vdda  vssa  gruvic_sampler
-xdac_b   topp_b  topn_b  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl ctl ctl ctl  ctl ctl
+xdac_b   topp_b  topn_b  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl
 +        vdda  vref  vssa  gruvic_cdac
 
 *==============================================================================

@@ -83,7 +83,7 @@ rlow     low_drive     low     200
 
 xcha  inp inn chop chopen track low
 +     low low low low low low low  low low low low low low low
-+     low low outp outn vdda vref vssa  gruvic_channel
++     low low low low outp outn vdda vref vssa  gruvic_channel
 
 * decision lines to the logic
 cwoutp  outp  vssa  10f
