@@ -14,7 +14,7 @@ MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model
 MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim model layout lint test converter crossed signoff logic logic-reset logic-bench flow flow-picture clean
+.PHONY: all cosim model layout lint test converter crossed reference signoff logic logic-reset logic-bench flow flow-picture clean
 
 all: cosim model
 
@@ -134,6 +134,24 @@ crossed: $(STAMP) $(COSIM) layout
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
 	    grep -q "^$$bench $$corner: " build/crossed/$$bench.log || { echo "no figures: $$bench at $$corner"; exit 1; }; \
 	done; done
+
+# VREF network sweep, outside CI: R_s and L_s at typ and slow_cold. The log,
+# the sweep table and the value table are kept in build/reference, and the
+# target fails unless every one of the 18 points gave its figures.
+REFERENCE_OUT := build/signoff/gruvic_reference.sim.reference/spec
+
+reference: layout
+	mkdir -p build/reference
+	$(SIGNOFF) sim signoff/reference/gruvic_reference.toml reference -j $(JOBS) > build/reference/reference.log 2>&1; \
+	status=$$?; cat build/reference/reference.log; \
+	points=$$(grep -cE '^reference [a-z_]+ l_s=[^ ]+ r_s=[^:]+: held_error_lsb=[^,]+, step_error_lsb=[^,]+, vref_droop_mv=' build/reference/reference.log); \
+	test "$$points" -eq 18 || { echo "reference sweep: $$points of 18 points gave figures (exit $$status)"; exit 1; }
+	{ echo "| corner | R_s, ohm | L_s | held error, LSB | step error, LSB | VREF droop, mV |"; \
+	  echo "|---|---|---|---|---|---|"; \
+	  sed -nE 's/^reference ([a-z_]+) l_s=([^ ]+) r_s=([^:]+): held_error_lsb=([^,]+), step_error_lsb=([^,]+), vref_droop_mv=(.+)$$/| \1 | \3 | \2 | \4 | \5 | \6 |/p' \
+	      build/reference/reference.log; } > build/reference/sweep.md
+	cp $(REFERENCE_OUT)/table.md $(REFERENCE_OUT)/values.csv build/reference/
+	cat build/reference/sweep.md
 
 signoff: $(STAMP) $(COSIM) layout
 	$(SIGNOFF) run signoff/gruvic.toml -j $(JOBS)

@@ -89,7 +89,7 @@ Two commands do all set-up and work, from the project's root:
 | `make test` | lints the RTL and runs the measurement code's tests (`pytest`) |
 | `make flow` | places and routes the control logic with the kit's stock OpenROAD flow in `build/flow`, times it at the slow and fast corners and prints `worst_slack_ns` and `route_violations`. `make flow-picture` then redraws `doc/plots/gruvic_control_routed.png` |
 
-`make signoff` runs `signoff run signoff/gruvic.toml`, and CI runs every configuration in `signoff/` whole through `.ci/run`. `make layout` builds the drawn cells' GDS into `build/gds/`, and `make crossed` runs the sampler, DAC and comparator benches once at the eight crossed corners of `signoff/crossed/gruvic_crossed.toml`, outside CI.
+`make signoff` runs `signoff run signoff/gruvic.toml`, and CI runs every configuration in `signoff/` whole through `.ci/run`. `make layout` builds the drawn cells' GDS into `build/gds/`, and `make crossed` runs the sampler, DAC and comparator benches once at the eight crossed corners of `signoff/crossed/gruvic_crossed.toml`, outside CI. `make reference` runs the VREF network sweep of `signoff/reference/gruvic_reference.toml` at typ and slow_cold, also outside CI, and writes its table to `build/reference/`. The reference input that the IP needs is given in `doc/blocks/reference.rst`.
 
 ### 2.1 Tools
 
@@ -107,7 +107,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 | `gruvic/` | measurement code: VCD reader, code check, decision time, record runner, plot, flow figures |
 | `tb/` | reset test of the logic in Icarus |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
-| `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, one configuration a drawn cell, `pending`, and `crossed/` with the crossed corners |
+| `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, one configuration a drawn cell, `pending`, `crossed/` with the crossed corners, and `reference/` with the VREF network sweep |
 | `doc/` | block notes, the design review table, the failure log and the plots |
 
 ## 4. Run time
