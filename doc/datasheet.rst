@@ -1,0 +1,252 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst  Gruvic 8-bit time-interleaved SAR ADC, datasheet
+   ----------------------------------------------------------------------------
+
+==========================================================
+Gruvic, 8-bit 10 MS/s two-channel time-interleaved SAR ADC
+==========================================================
+
+1. Description
+==============
+
+Gruvic is an 8-bit successive-approximation converter of two interleaved
+channels on IHP SG13G2, for phase-current sensing in motor control. From a
+100 MHz clock each channel converts at 5 MS/s in 20 cycles, channel B ten
+cycles behind A, for 10 MS/s in all. With MODE high, channel A converts
+alone at 5 MS/s and channel B is held idle.
+
+Each channel has an input chopper of four cross-coupled bootstrapped
+transmission gates, a bootstrapped NMOS sampling switch pair, a split
+binary capacitive DAC that samples on its top plates and switches its bottom
+plates between VREF (0.8 V) and VSSA, and a StrongARM comparator with an SR
+latch. The differential full scale is nominally 1.6 Vpp, one LSB 6.25 mV.
+One SystemVerilog block, gruvic_control, sequences both channels.
+
+The offset mismatch between the channels, which would leave a tone at fs/2,
+is removed in the background. The chopper multiplies each channel's input
+by a pseudorandom sign, the logic mirrors the code back with the same sign,
+and an accumulator notch of step 2^-18 on each channel's chopped codes then
+tracks the channel's offset, which it subtracts. A subtractive dither of 0,
+1/4, 1/2 or 3/4 LSB from a second sequence keeps the channel means free of
+quantisation error for dc inputs. The corrected output carries four
+fractional bits. The notch is delivered as the converter model's
+(section 6); the control logic provides the code, its channel, its chop
+sign and its dither level for it.
+
+The block diagram shows one channel in full; channel B is identical and
+shares the input pins.
+
+.. code-block:: text
+
+                 +------------------------ channel A (B identical) ----------------------+
+    INP --+------| rsil  |-| chopper      |-| bootstrapped |-| split binary |-| StrongARM |--+-- dec_a
+    INN --+--+   | 50 ohm| | 4 boosted TGs| | NMOS pair    | | CDAC, dither | | + SR latch|  |
+          |  |   +----------------^-----------------^-----------------^---------------^-----+  |
+          |  |             chop, chopen           track       phigh, nhigh, dither     cclk    |
+          |  |   +-----------------------------------------------------------------------------v--+
+          |  |   | gruvic_control: SAR sequence, alternation, chop and dither LFSRs,               |
+          |  |   | output chopper (255 - k), MODE                          clk 100 MHz, rst_n     |
+          |  |   +---------------------------------------------------------------------------^---+
+          +--+-------- channel B ---------------------------------------------------------- dec_b
+
+2. Pins
+=======
+
+The hard IP has the pins listed below. The analog part (gruvic_adc) and the
+control logic (gruvic_control) are delivered as separate blocks joined by
+the channel controls, which are listed after the pins.
+
+===================  ======  ==================================================
+Pin                  Dir     Function
+===================  ======  ==================================================
+INP, INN             in      differential input, 0.7 V common mode, 1.6 Vpp
+                             nominal full scale
+VDDA                 supply  analog supply, 1.08 to 1.32 V
+VREF                 supply  DAC reference, 0.8 V, decoupled (section 8)
+VSSA                 supply  analog ground
+VDDD                 supply  logic supply, as VDDA
+CLK                  in      100 MHz conversion clock
+RST_N                in      asynchronous reset, active low, synchronised
+MODE                 in      high: channel A alone at 5 MS/s, B idle;
+                             synchronised
+CODE[7:0]            out     code, mirrored back by the chop sign
+CODE_VALID           out     high for one cycle with each valid code
+CODE_CHANNEL         out     0 for channel A, 1 for B
+CODE_CHOP            out     1 when the code was taken with the crossed chopper
+CODE_DITHER[1:0]     out     dither level of the code, in quarter LSB
+===================  ======  ==================================================
+
+The channel controls run between the logic and each channel, suffixed _a
+and _b.
+
+===================  ======  ==================================================
+Signal               Dir     Function
+===================  ======  ==================================================
+track                logic   sampler on; its fall is the sampling instant
+chopen, chop         logic   chopper on, and its sign (1 crossed)
+cclk                 logic   comparator clock, the clock gated by the
+                             comparison window
+phigh[6:0],          logic   DAC weight i switched for a decision of 1 or 0
+nhigh[6:0]
+dither[1:0]          logic   dither capacitors, 1/2 and 1/4 LSB
+dec                  analog  comparator decision, 1 when the P top plate is
+                             higher
+===================  ======  ==================================================
+
+3. Timing
+=========
+
+Each channel follows the schedule below. Channel B runs it 10 cycles after
+A, so each channel's DAC steps and reset fall in the other's tracking
+window and end 10 ns before its sampling instant.
+
+===========================  ==================================================
+Cycle of 10 ns               Action
+===========================  ==================================================
+19 of the previous           CHOP takes the new sign, chopper off
+conversion
+start of 0                   TRACK and CHOPEN rise
+start of 9                   TRACK falls: the sampling instant (90 ns of
+                             tracking)
+start of 10                  CHOPEN falls, DITHER applied
+10 to 17                     eight comparisons; CCLK is high in the second
+                             half of each cycle, the decision is registered at
+                             the next rising edge, which also steps the DAC
+start of 18                  code registered with its chop sign and dither,
+                             DAC and DITHER back to reset
+start of 19                  CODE_VALID high for one cycle
+===========================  ==================================================
+
+The chop sign comes from a 23-bit LFSR (x^23 + x^18 + 1) and the dither
+from a 31-bit LFSR (x^31 + x^28 + 1), with fixed seeds, each advancing once
+for every conversion that starts. A code taken with the crossed chopper is
+mirrored by inversion (255 - k), which never wraps at the ends of the range.
+The routed logic meets its timing at 100 MHz with 0.11 ns of worst slack at
+the slow and fast corners with a 5% derate (gruvic_control, conversion
+logic, section 5).
+
+4. Operating Modes
+==================
+
+4.1 Interleaved
+---------------
+
+With MODE low both channels convert, A and B in turn, and the codes leave
+at 10 MS/s with CODE_CHANNEL alternating. This is the normal mode, for
+which the electrical characteristics of section 7 are given.
+
+4.2 Single Channel
+------------------
+
+With MODE high, channel A converts alone at 5 MS/s and channel B's chopper,
+sampler and DAC stay in reset with its comparator clock stopped. MODE is
+synchronised by two registers, and B is idled or woken only between its
+own conversions, so a change of MODE never cuts a conversion short. The
+converter bench changes MODE once each way at typ and counts no fault
+(mode_errors = 0), and the logic bench changes it at every one of the 20
+phases of the frame.
+
+4.3 Reset and Wake-up
+---------------------
+
+RST_N clears every output at once, before any clock edge. After reset, and
+for channel B after MODE returns low, a channel marks no code valid before
+it has completed one conversion that tracked, so the first conversion of
+each channel after reset or wake-up gives no CODE_VALID. The boost
+capacitors of the chopper and sampler charge in that first hold phase. The
+Icarus reset test leaves no unknown output bit and no early valid code, and
+the logic bench resets the logic in the middle of a conversion of each
+channel.
+
+5. Calibration
+==============
+
+The notch of each channel works on the channel's chopped codes, where the
+offset is a dc level and the input is spread by the chop sign. Its time
+constant is 2^18 conversions of that channel, 52 ms in interleaved mode, so
+after 2^22 conversions (0.42 s) from a zero state eight time constants have
+passed and an initial offset of one LSB is left at 0.03% of itself. The
+estimate wanders by about 2^-9.5 of the chopped input's rms value, which
+the chop sign spreads into noise, not into a tone. The convergence of the
+notch is shown below for the model at typ (section 6).
+
+.. image:: plots/notch_convergence.png
+
+The calibration holds for any input uncorrelated with the chop sequence,
+dc and fs/2 included. An input that follows the chop sequence, or a chop
+sign that the output chopper gets wrong, leaves the offset in the output;
+the model's tests show that a swapped chop sign fails the spur row.
+
+6. Model
+========
+
+A real-number SystemVerilog model of both channels with the notch
+(gruvic_model, model/) gives the rows that need records longer than a
+transistor simulation can run. Its parameters come from block simulations
+of the extracted chopper, sampler and comparator and the schematic DAC at
+the same corner and mismatch sample, in the same run: each channel's
+comparator offset, the DAC weights and dither steps of each channel, the
+sampling error fitted against input level and slope for each chop sign,
+and the comparator's input-referred noise, which is a .noise estimate and
+says so (the model's note, section 4). The model converts 2^22 conversions a
+record from a zero notch state and the spectrum is taken over the last
+2^14.
+
+7. Electrical Characteristics
+=============================
+
+The figures below hold over 1.08 to 1.32 V and -40 to 125 C at the four
+corners typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow
+passives), slow_hot (ss, 1.08 V, 125 C, slow passives) and fast_hot (ff,
+1.32 V, 125 C, fast passives). The minimum and maximum are taken over the
+corners (and over the mismatch samples where a row has them). The source
+says whether a figure comes from the model, a schematic or an extracted
+layout. Every figure comes from the run named in section 7.4.
+
+7.1 Dynamic Performance
+-----------------------
+
+FIGURES_DYNAMIC
+
+7.2 Transfer and Static Performance
+-----------------------------------
+
+FIGURES_STATIC
+
+7.3 Blocks
+----------
+
+FIGURES_BLOCKS
+
+7.4 Runs
+--------
+
+FIGURES_RUNS
+
+8. Reference Input
+==================
+
+REFERENCE
+
+9. Power and Area
+=================
+
+POWER_AREA
+
+10. Drawn Cells
+===============
+
+The chopper, the sampler and the comparator of a channel are drawn by
+klayout.db scripts from the kit's PCells (layout/), DRC clean, LVS matched
+and extracted with capacitance only; both channels of every bench simulate
+these extractions. The DAC and the levels above are schematics with
+estimated wire loads, and the control logic is the routed block of the
+stock flow.
+
+CELLS
+
+11. What Is Not Shown
+=====================
+
+NOT_SHOWN
