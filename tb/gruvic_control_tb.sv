@@ -69,11 +69,29 @@ module gruvic_control_tb;
     logic       next_chop [2];
     logic [3:0] next_dither [2];
 
+    // The same sequences, stepped bit by bit from their recurrences
+    // b[n] = b[n-23] ^ b[n-18] and b[n] = b[n-31] ^ b[n-28], as a check of
+    // the package's four-step update that does not share its code.
+    logic [22:0] chop_bits   = gruvic_sequence_pkg::CHOP_SEED;
+    logic [30:0] dither_bits = gruvic_sequence_pkg::DITHER_SEED;
+    integer      levels [12];
+
     always @(posedge clk) begin
         if (rst_n === 1'b1 && (dut.start_a || dut.start_b)) begin
-            logic       chop;
-            logic [3:0] dither;
+            logic       chop, bit_value;
+            logic [3:0] dither, expected_dither;
             signs.next(chop, dither);
+            bit_value = chop_bits[22] ^ chop_bits[17];
+            chop_bits = {chop_bits[21:0], bit_value};
+            for (int k = 0; k < 4; k++) begin
+                bit_value = dither_bits[30] ^ dither_bits[27];
+                dither_bits = {dither_bits[29:0], bit_value};
+                expected_dither[k] = bit_value;
+            end
+            if (chop !== chop_bits[0] || dither !== expected_dither)
+                fail($sformatf("sequence: chop %b dither %b, recurrences give %b and %b", chop, dither,
+                               chop_bits[0], expected_dither));
+            levels[dither[0] + 2 * dither[1] + 4 * dither[2] - 4 * dither[3] + 4]++;
             if (dut.start_a) begin
                 next_chop[0] <= chop;
                 next_dither[0] <= dither;
@@ -172,6 +190,8 @@ module gruvic_control_tb;
                 next_dither[channel] = 4'd0;
             end
             signs.restart();
+            chop_bits   = gruvic_sequence_pkg::CHOP_SEED;
+            dither_bits = gruvic_sequence_pkg::DITHER_SEED;
         end else begin
             for (int channel = 0; channel < 2; channel++) begin
                 logic track;
@@ -217,6 +237,7 @@ module gruvic_control_tb;
         model_a.noisy = 1'b0;
         model_b.noisy = 1'b0;
         for (int k = 0; k < 4; k++) seen[k] = '{0, 0};
+        foreach (levels[k]) levels[k] = 0;
 
         #23 rst_n = 1'b1;
 
@@ -262,6 +283,16 @@ module gruvic_control_tb;
             for (int chop = 0; chop < 2; chop++)
                 if (seen[k][chop] == 0) fail($sformatf("code %0d never seen with chop %0d",
                                                         k == 0 ? 0 : k == 1 ? 127 : k == 2 ? 128 : 255, chop));
+        // every dither level, -1 to +1.75 LSB, with its share of starts: the
+        // coarse step is 0 half the time
+        foreach (levels[k]) begin
+            int total, expected;
+            total = 0;
+            foreach (levels[j]) total += levels[j];
+            expected = total / 16 * ((k >= 4 && k < 8) ? 2 : 1);
+            if (levels[k] < expected / 2 || levels[k] > expected * 2)
+                fail($sformatf("dither level %0d quarter LSB drawn %0d times of %0d", k - 4, levels[k], total));
+        end
         $display("checked_codes = %0d", checked);
         $display("failures = %0d", failures);
         $finish;
