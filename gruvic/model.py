@@ -28,8 +28,11 @@ LSB_MV = 1600 / 256
 SINE_BIN = 8027
 SINGLE_BIN = 7863
 # dc levels from the mid-scale code centre, in code LSB
+# The chopper maps +x and -x onto the same pair of levels, so the levels near
+# the ends of the range are both taken at the top, the second where the
+# dither and a 1.5 LSB offset still just keep clear of clipping.
 DC_FRACTIONS = (0, 1 / 8, 1 / 4, 3 / 8)
-DC_ENDS = (121.5, -121.5)
+DC_ENDS = (121.5, 124.25)
 
 
 class ModelError(ValueError):
@@ -85,7 +88,7 @@ def records(params):
     for fraction in DC_FRACTIONS:
         found.append((f"dc_{fraction * 8:.0f}_8", "interleaved", {"input": "dc", "level_v": (0.5 + fraction) * lsb}))
     for end in DC_ENDS:
-        found.append((f"dc_{'top' if end > 0 else 'bottom'}", "interleaved", {"input": "dc", "level_v": end * lsb}))
+        found.append((f"dc_end_{end * 100:.0f}", "interleaved", {"input": "dc", "level_v": end * lsb}))
     found.append(("single", "single", {"input": "sine", "amplitude_v": AMPLITUDE_V, "bin": SINGLE_BIN}))
     return found
 

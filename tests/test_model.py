@@ -113,6 +113,17 @@ def test_notch_removes_a_chopped_offset(tmp_path):
     assert np.var(uncorrected) - np.var(corrected) == pytest.approx((0.6**2 + 0.4**2) / 2, abs=0.03)
 
 
+def test_corrected_output_saturates_beyond_full_scale(tmp_path):
+    # 1 V is beyond the range whatever the dither: the corrected code must sit
+    # at its top (4095 sixteenths), never wrap to the bottom
+    table, _ = model.run_record(EXECUTABLE, model.plusargs(IDEAL, 1), tmp_path, "over", "interleaved",
+                                {"input": "dc", "level_v": 1.0}, 1 << 12, 1 << 8)
+    assert table[:, 5].min() > 3900
+    table, _ = model.run_record(EXECUTABLE, model.plusargs(IDEAL, 1), tmp_path, "under", "interleaved",
+                                {"input": "dc", "level_v": -1.0}, 1 << 12, 1 << 8)
+    assert table[:, 5].max() < 200
+
+
 # records
 def test_truncated_record_fails(tmp_path):
     path = tmp_path / "record.txt"

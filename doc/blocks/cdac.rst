@@ -16,17 +16,27 @@ the smaller parasitic to the substrate.
 
 The half-unit is a 2 x 2 um cap_cmim of about 6.3 fF. Weight i (i = 0 to 6)
 is 2^i units, built as two equal halves (a and b) of 2^i half-units each. A
-dummy unit, one half-unit at VREF and one at VSSA, completes 128 units, or
-about 1.6 pF a side. Every half-unit is its own cap_cmim instance, held in
+coarse dither unit completes 128 units, or about 1.6 pF a side. Every half-unit is its own cap_cmim instance, held in
 a doubling hierarchy of small subcircuits (gruvic_cdac_units1 to
 gruvic_cdac_units64), so each draws its own mismatch. Copies made with m
 would share one draw and give weight errors about eight times too large.
 
-The P side also carries two dither capacitors: a half-unit (1/2 LSB) and a
-1.4 x 1.4 um cap_cmim (1/4 LSB, 3.16 fF). The 1.4 um square is half of the
-2 um square within 0.1% once the perimeter term is counted. The N side holds
-fixed copies of both with their bottom plates at VSSA, so both sides carry
-the same total capacitance.
+The dither is subtractive and spans -1 to +1.75 LSB in steps of 1/4 LSB.
+Each side's coarse dither unit (two half-units, 1 LSB) rests at VSSA and is
+raised to VREF by DITHER2 on the P side (+1 LSB) and by DITHER3 on the N
+side (-1 LSB), so the coarse step is -1, 0 or +1 LSB and the dither is
+centred. The P side also carries two fine dither capacitors: a half-unit
+(1/2 LSB, DITHER1) and a 1.4 x 1.4 um cap_cmim (1/4 LSB, 3.16 fF, DITHER0).
+The 1.4 um square is half of the 2 um square within 0.1% once the perimeter
+term is counted. The N side holds fixed copies of the fine ones with their
+bottom plates at VSSA, so both sides carry the same total capacitance.
+
+The coarse steps are there for dc inputs. The binary weights' mismatch
+leaves the code widths next to the major transitions about 0.1 LSB off,
+differently in each channel, and a dither within one LSB does not average
+that out: the model (gruvic_model, converter model) gave an fs/2 spur of
+-57.7 dBFS for a dc input 3/8 LSB from the mid-scale code centre in one of
+five mismatch samples at typ with the fine dither alone.
 
 The buffers and drivers of one weight form a slice (gruvic_cdac_slice),
 whose device widths are parameters of the instance. Every control input is
@@ -48,6 +58,8 @@ Port               Dir     Function
 topp, topn         inout   top plates, sampled by gruvic_sampler
 phigh6 .. phigh0   in      weight i high: P side was higher
 nhigh6 .. nhigh0   in      weight i high: N side was higher
+dither3            in      raise TOPN by 1 LSB
+dither2            in      raise TOPP by 1 LSB
 dither1, dither0   in      raise TOPP by 1/2 and 1/4 LSB
 vdda               supply  control buffers, 1.08 to 1.32 V
 vref               supply  bottom-plate level, 0.8 V
@@ -66,6 +78,10 @@ Control high   P side               N side               Differential step
 =============  ===================  ===================  ========================
 PHIGH[i]       a half to VSSA       b half to VREF       -6.25 mV x 2^i
 NHIGH[i]       b half to VREF       a half to VSSA       +6.25 mV x 2^i
+DITHER3        none                 coarse dither unit   -6.25 mV (-1 LSB)
+                                    to VREF
+DITHER2        coarse dither unit   none                 +6.25 mV (1 LSB)
+               to VREF
 DITHER1        dither half-unit     none                 +3.125 mV (1/2 LSB)
                to VREF
 DITHER0        dither 1/4 unit      none                 +1.56 mV (1/4 LSB)
@@ -75,9 +91,9 @@ DITHER0        dither 1/4 unit      none                 +1.56 mV (1/4 LSB)
 Each switched half moves its top plate by VREF x 2^i / 256, so the top-plate
 common mode stays at the sampled level during the conversion. The steps
 shown are ideal and shrink by C_T / (C_T + C_P), where C_P is the total
-top-plate parasitic and C_T the array capacitance. The dither capacitors
-count in C_P for this purpose, because they hold sampled charge and add no
-DAC range. The clipping level is 1.6 Vpp / (1 + C_P/C_T), and C_P/C_T must
+top-plate parasitic and C_T the array capacitance, the coarse dither units
+included. The fine dither capacitors count in C_P for this purpose, because
+they hold sampled charge and add no DAC range. The clipping level is 1.6 Vpp / (1 + C_P/C_T), and C_P/C_T must
 stay at or below 4% at every corner, the cap_cmim bcs corner included.
 
 4. Devices
@@ -94,7 +110,8 @@ Weight        Half load    PMOS      NMOS      Control buffers (P / N)
 5             202 fF       2 um      0.5 um    1 / 0.5 um
 4             101 fF       1 um      0.3 um    1 / 0.5 um
 3 to 0        50 fF max.   0.5 um    0.15 um   0.5 / 0.25 um
-dither        6.3 fF max.  0.5 um    0.15 um   0.5 / 0.25 um, one stage
+dither        12.6 fF      0.5 um    0.15 um   0.5 / 0.25 um, one stage
+              max.
 ============  ===========  ========  ========  ============================
 
 The PMOS sees only 0.8 V of gate drive, so it is four times the width of the
@@ -116,8 +133,9 @@ across the 52 um array and the run to the sampler and comparator) and 15,
 8 and 4 fF on each bottom-plate net of weights 6, 5 and 4.
 
 The DAC's own share of C_P/C_T is about 1.5%, of which 0.59% comes from the
-dither capacitors and their fixed copies and 0.94% from the top-plate wire
-load.
+fine dither capacitors and their fixed copies and 0.94% from the top-plate
+wire load. The coarse dither units were the array's dummy unit before, so
+they add nothing.
 The sampler switch and the comparator input pair make up the rest.
 
 5. Results
