@@ -9,9 +9,14 @@ The Gruvic Architecture was reviewed before design work by reading and hand
 calculation (rows D1 to D7), and a second set of cases was raised against it
 and the specification later (R1 to R3). The first cut of the whole converter
 was then read as at a design review and its benches rerun at single corners
-outside CI (V1 to V8). Each finding is listed below with its failing case, its severity, the
-fix taken and the test or run that covers it. A finding whose covering test
-is not built yet says so.
+outside CI (V1 to V8). When the converter model showed the dc spur of the
+first dither, the changed dither and the model's verification were reviewed
+the same way by reading and hand calculation, from the specification and
+the changed plan alone (A1 to A6); the change reviewed had a one-sided
+16-level dither of 0 to 3.75 LSB with a new 2 LSB capacitor, and the fix of
+A1 turned it into the centred dither that was built. Each finding is listed
+below with its failing case, its severity, the fix taken and the test or run
+that covers it. A finding whose covering test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +36,12 @@ is not built yet says so.
        with the fractional bits
      - dither capacitors in the DAC and their steps in the cdac bench;
        dither LFSR and its output with each code in the logic; dither
-       removal in the converter bench's code check. The model's spur_dc
-       figure over several dc levels is not built yet (signoff/pending).
+       removal in the converter bench's code check; the model bench's
+       spur_dc figure, the worst of dc levels 0, 1/8, 1/4 and 3/8 LSB from
+       the mid-scale code centre and two near the top of the range, at
+       every corner and sample; a spectrum test in which a dithered and an
+       undithered record give the expected spur. The dither was later
+       widened to -1 to +1.75 LSB (A1).
    * - D2
      - C_P/C_T of 6% gives a clipping level of 1.51 Vpp, 7 LSB of code
        error against the ideal 6.25 mV transfer
@@ -52,15 +61,17 @@ is not built yet says so.
        PMOS, chopper off in the hold phase so each boost capacitor is
        refreshed
      - sampler bench at every corner (full-scale steps with and without a
-       chop reversal, and steps from either full scale to mid-scale). The
-       model's sampling error from a 4.9 MHz block simulation is not built
-       yet.
+       chop reversal, and steps from either full scale to mid-scale); the
+       model's sampling error fitted from a 4.9 MHz block simulation of the
+       extracted chopper and sampler at every corner and sample
    * - D4
      - a 256-sample ramp plus a 64-sample sine on transistors takes 27 to
        107 CPU minutes on one core
      - serious
-     - 64-sample ramp and 32-sample sine at typical; 32-sample ramp at the
-       other corners; only codes and supply charge saved
+     - 32-sample ramp and 32-sample sine at typical, the ramp's levels
+       half a step between those of the 32-sample ramp of the agreement
+       bench, which runs at every corner; only codes and supply charge
+       saved
      - the CI run, whose wall time and CPU time a bench are recorded in the
        README
    * - D5
@@ -83,8 +94,8 @@ is not built yet says so.
      - moderate
      - the output chopper mirrors a code by inversion (255 - k)
      - logic (rtl/gruvic_control.sv); converter tests with a missing
-       mirror. The logic bench with chopped codes 0, 127, 128 and 255 and
-       the model tests are not built yet.
+       mirror; the logic bench with codes 0, 127, 128 and 255 under both
+       chop signs; the model tests of codes beyond both ends
    * - R1
      - each channel's chopper turned on at the edge on which the other
        channel samples; a sign reversal near full scale moves the
@@ -111,12 +122,13 @@ is not built yet says so.
        1 ns variation of the tracking time constant over the swing takes
        SNDR to about 41 dB while the step benches pass
      - serious
-     - the model's sampling error is to be fitted against input level and
-       slope from a 4.9 MHz, -1 dBFS simulation of the transistor sampling
+     - the model's sampling error is fitted against input level and slope
+       from a 4.9 MHz, -1 dBFS simulation of the transistor sampling
        network with both chop signs at every corner
-     - not built yet (signoff/pending). Partly covered now by the
-       converter bench's 4.6875 MHz sine on transistors at typical
-       (converter.sine_error_lsb) and the sampler bench's tau_spread_ns.
+     - model bench: the sampling error of each chop sign fitted against
+       level and slope at every corner and sample, and the model's SNDR;
+       the converter bench's 4.6875 MHz sine on transistors at typical
+       (converter.sine_error_lsb) and the sampler bench's tau_spread_ns
    * - V1
      - the sampler row read the tracked value 0.1 ns before the sampling
        edge; the held value, read 8 ns after it, missed the step by 2.74 to
@@ -202,3 +214,67 @@ is not built yet says so.
      - the main job prints the figures and draws the plot whatever a row
        says, and fails only when the run gives no figures
      - ``make converter`` on a clean clone with an empty HOME
+   * - A1
+     - a dither that only adds, 0 to 3.75 LSB, on a full scale of
+       1.506 Vpp (C_T grown to 130.75 units): the -1 dBFS peak plus the
+       dither reaches 124.95 code LSB and leaves 18 mV, 3 sigma of the
+       specification's offset, before a channel clips
+     - moderate
+     - the coarse dither is centred and takes no new capacitance: each
+       side's former dummy unit becomes a 1 LSB dither step, raised by
+       DITHER2 on the P side and DITHER3 on the N side, so the dither spans
+       -1 to +1.75 LSB and C_T stays at 128.75 units
+     - cdac bench (dither2_lsb, dither3_lsb, cp_ratio_pct unchanged); the
+       model's dc records near the top of the range at every corner and
+       mismatch sample
+   * - A2
+     - dc input at +125 code LSB with channel offsets of +9 mV and 0: one
+       channel clips with the one-sided dither and the other does not, an
+       fs/2 spur of -55.8 dBFS; the model's dc levels of +/-121.5 LSB stop
+       short of it and repeat each other under the chopper
+     - serious
+     - centred dither (A1); the two dc records near the end of the range
+       are both taken at the top, at 121.5 and 124.25 code LSB, where the
+       dither and a 1.5 LSB offset still keep clear of clipping
+     - model bench, spur_dc_below_fs_db over both records at every corner
+       and sample
+   * - A3
+     - the model's sampling error is fitted on channel A's network and used
+       for both channels, so a chop-dependent sampling error that differs
+       between the channels, which the notch cannot remove, is not modelled
+     - moderate
+     - not fixed: simulating channel B's network in every model run adds
+       about a minute of CPU a run against a CI budget that is already
+       exceeded; listed in signoff/pending
+     - not covered (signoff/pending, model_sampling_channel_b)
+   * - A4
+     - the CPU budget of the plan does not close once the model runs 20
+       times with its block simulations and the agreement bench adds
+       its own
+     - moderate
+     - converter record of 32 ramp samples instead of 64, comparator bench
+       shortened; the total is measured in the clean CI run
+     - the CI run's CPU table in the README; signoff/pending
+       (ci_cpu_budget) while it is over
+   * - A5
+     - the sign of the dither removal on a mirrored code and the word
+       width of the corrected output were not stated; with the wrong sign
+       every mirrored code carries q/2 of error, and an unsigned 8.4 word
+       would wrap near the ends
+     - minor
+     - the dither level is taken out as code - c q/4 with c = -1 for a
+       mirrored code; the corrected output is a 12-bit word of four
+       fractional bits that saturates at 0 and 4095
+     - converter tests (dither levels of every sign under both chop signs,
+       a coarse dither of the wrong sign failing the code check); model
+       test of the corrected output beyond full scale
+   * - A6
+     - the logic bench took its expected dither from the package that the
+       logic also uses, so a wrong four-step LFSR update would pass
+     - minor
+     - the logic bench steps both sequences bit by bit from their
+       recurrences and checks every start against them, and checks the
+       spread of the twelve dither levels
+     - logic bench (logic.failures); a reversed bit order of the update
+       was tried once by hand and gave failures
+
