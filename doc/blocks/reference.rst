@@ -98,7 +98,8 @@ only). The chopper is not part of the bench. C_dec is 1 nF and R_dec is
 3.1 Sweep
 ---------
 
-The sweep of R_s and L_s is given below. It was made at c996f8d by
+The sweep of R_s and L_s is given below. It was made at 7e796e8, with the
+four dither bits of the centred dither raised together, by
 ``make reference JOBS=2``, which runs ``signoff sim
 signoff/reference/gruvic_reference.toml reference`` at typ and slow_cold and
 writes the same figures to build/reference/sweep.md. The held error is in
@@ -108,15 +109,15 @@ units of 10^-6 LSB.
 R_s     L_s     Held error   Held error   Step error  Step error  Droop     Droop
 ohm     nH      typ          slow_cold    typ, LSB    slow_cold   typ, mV   slow_cold
 ======  ======  ===========  ===========  ==========  ==========  ========  =========
-0.5     1       7.6          12.4         0.0036      0.0043      0.39      0.31
-2       1       0.2          1.5          0.0013      0.0024      0.44      0.38
-5       1       5.3          12.3         0.0063      0.0077      0.52      0.49
-0.5     3       37.1         64.3         0.0037      0.0012      0.50      0.45
-2       3       5.1          5.2          0.0012      0.0030      0.52      0.46
-5       3       5.4          13.1         0.0065      0.0081      0.55      0.52
-0.5     10      9.4          23.7         0.0031      0.0043      0.56      0.78
-2       10      9.4          25.2         0.0047      0.0066      0.59      0.56
-5       10      8.7          20.3         0.0082      0.0100      0.60      0.59
+0.5     1       7.5          12.3         0.0036      0.0042      0.39      0.31
+2       1       0.1          1.4          0.0013      0.0024      0.45      0.38
+5       1       5.1          12.5         0.0064      0.0078      0.53      0.49
+0.5     3       37.1         66.0         0.0038      0.0013      0.50      0.45
+2       3       5.1          5.5          0.0012      0.0030      0.52      0.46
+5       3       5.3          13.3         0.0065      0.0081      0.56      0.52
+0.5     10      9.9          24.2         0.0032      0.0044      0.56      0.77
+2       10      9.1          25.8         0.0045      0.0064      0.60      0.57
+5       10      8.5          20.5         0.0082      0.0099      0.61      0.59
 ======  ======  ===========  ===========  ==========  ==========  ========  =========
 
 At 3 nH the resonance with 1 nF lies at 92 MHz, next to the step rate, and
@@ -129,7 +130,10 @@ time of the make target, two runs side by side).
 
 The runs below were made once at c996f8d with ``signoff sim
 signoff/reference/gruvic_reference.toml reference`` and the ``--corner`` and
-``--at`` options of each line. The last two lines come from a copy of the
+``--at`` options of each line, with the DAC as it was before the coarse
+dither (its dummy unit then half at VREF and two dither bits). The same sweep
+at both revisions differs by at most 0.0002 LSB in step error, and these
+runs were not repeated. The last two lines come from a copy of the
 deck with a 3 nH bond wire between C_dec and both DACs, no other decoupling,
 and the droop read on the DAC side of the bond wire. No other corner, value
 or network was run.
