@@ -14,7 +14,7 @@ MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model
 MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim model layout lint test converter crossed reference signoff logic logic-reset logic-bench flow flow-picture pictures clean
+.PHONY: all cosim model layout lint test converter crossed reference signoff logic logic-reset logic-bench flow flow-picture pictures model-plots clean
 
 all: cosim model
 
@@ -50,6 +50,14 @@ $(MODEL): $(MODEL_SV)
 	test -x $@
 
 model: $(MODEL)
+
+# Datasheet plots from the model, with the block parameters of one model run
+# (by default the nominal run at typical of gruvic_model_check.toml).
+MODEL_PARAMS ?= build/signoff/gruvic_model_check/spec/model/typ/params.json
+
+model-plots: $(MODEL) $(STAMP)
+	test -f $(MODEL_PARAMS) || { echo "no model run: $(MODEL_PARAMS)"; exit 1; }
+	$(PYTHON) -m gruvic.model_plots $(MODEL_PARAMS) doc/plots
 
 lint:
 	verilator --lint-only -Wall --top-module gruvic_control $(RTL)

@@ -249,4 +249,28 @@ CELLS
 11. What Is Not Shown
 =====================
 
-NOT_SHOWN
+The datasheet claims nothing beyond the runs named in it. The following
+were not simulated or not shown, and stand as limits of what it says:
+
+* Noise in transient. ngspice's devices are silent in transient, so the
+  transistor benches are noiseless. The comparator's input-referred noise in
+  the model is a .noise estimate of its integration phase; the latch's
+  regeneration noise is left out, so it is a low estimate. kT/C noise
+  (0.08 mV at 125 C) is not in the model.
+* Channel B's sampling network in the model. The sampling error is fitted
+  on channel A's chopper and sampler and used for both channels, so a
+  chop-dependent sampling error that differs between the channels is not
+  modelled (signoff/pending).
+* Timing skew and bandwidth mismatch between the channels beyond what the
+  transistor converter and agreement benches contain.
+* The DAC, the input resistors and the levels above the drawn cells are
+  schematics with estimated wire loads; the drawn cells are extracted with
+  capacitance only, so no wire resistance or inductance is included.
+* Long-term effects (ageing, hot carriers), electrostatic discharge, latch-up
+  and the supplies' noise and ripple.
+* The notch as hardware. The control logic outputs each code with its
+  channel, chop sign and dither level; the notch of section 5 is the
+  model's, and is to be built in the logic later.
+* The full scale falls short of the specification's nominal 1.6 Vpp, because
+  the top-plate parasitic scales the DAC's steps (signoff/pending,
+  full_scale).
