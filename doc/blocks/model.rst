@@ -24,8 +24,8 @@ One conversion of a channel follows the circuit.
    each sign against u = x / 0.8 V and r = (dx/dt) / (2 pi 4.8993 MHz 0.8 V)
    as c0 + c1 u + c2 u^2 + c3 u^3 + c4 r + c5 u r. The held top-plate value
    is s x + e_s.
-2. The dither adds its two measured steps, d1 and d0, as DITHER1 and DITHER0
-   select them.
+2. The dither adds its four measured steps as DITHER0 to DITHER3 select
+   them: +1/4, +1/2 and +1 LSB on the P side and -1 LSB on the N side.
 3. Eight decisions follow. A decision is 1 when the top-plate value plus a
    fresh Gaussian noise draw exceeds the comparator's threshold (its offset).
    After each decision but the last, the next weight, measured on the DAC's
@@ -42,13 +42,84 @@ channel's offset is a dc level and the input is spread by the chop sign.
 Step                   Operation
 =====================  ========================================================
 chopped value          z = 4 k_raw + 2 - 512 - q, in quarter LSB, where k_raw is
-                       the code before the output chopper and q the dither level
+                       the code before the output chopper and q = d0 + 2 d1 +
+                       4 d2 - 4 d3 the dither level
 notch error            E = z 2^24 - A
 notch accumulator      A <- A + (E >> 18), a step of 2^-18
-corrected output       s E / 2^22 + 2040, in sixteenths of an LSB (12 bits),
-                       mid-scale between codes 127 and 128
+corrected output       s E / 2^22 + 2040, in sixteenths of an LSB, a 12-bit
+                       word that saturates at 0 and 4095, mid-scale between
+                       codes 127 and 128
 =====================  ========================================================
 
 The notch's time constant is 2^18 conversions of a channel, so a record of
 2^22 conversions (2^21 a channel) gives it eight time constants, and its
 estimate wanders by about 2^-9.5 of the chopped input's rms value.
+
+The logic's output code is mirrored already, so outside the notch the dither
+is taken out as k - c q/4 with c = +1 for a straight code and -1 for a
+mirrored one.
+
+2. Parameters
+=============
+
+The model bench (``python3 -m gruvic.model``, bench model of
+signoff/gruvic.toml) runs the block simulations of gruvic.blocks at its own
+corner and mismatch sample before the records, through signoff's header and
+netlist, and hands the parameters to the model as plusargs. They are defined
+in gruvic_model block parameters (doc/blocks/model_parameters.rst) and
+listed below.
+
+====================  =========================================================
+Parameter             Source
+====================  =========================================================
+offset_a, offset_b    each channel's comparator, its own sampler and DAC as the
+                      source, a search in one transient
+noise                 .noise of the comparator in its integration phase, an
+                      estimate that leaves out the latch
+weights, dither       both DACs' single steps on their own top plates, with
+                      sampler and comparator as the load
+sampling error        channel A's input resistors, chopper and sampler on a
+                      4.8993 MHz, -1 dBFS sine into the DAC and comparator,
+                      12 sampling instants a chop sign, fitted for each sign
+====================  =========================================================
+
+The sampling error of channel A serves both channels (signoff/pending,
+model_sampling_channel_b).
+
+3. Records and Figures
+======================
+
+Each record starts from a zero notch state and runs 2^22 conversions, and
+its figures are taken over the last 2^14 by gruvic.spectrum (coherent bins,
+no window; full scale is a sine of 128 LSB peak). The records and the
+figures they give are listed below.
+
+=========================  ====================================================
+Record                     Figure
+=========================  ====================================================
+4.8993 MHz (bin 8027) at   sndr_db, spur_sine_below_fs_db; without the notch,
+-1 dBFS, interleaved       sndr_uncalibrated_db and
+                           spur_sine_uncalibrated_below_fs_db
+dc at 0, 1/8, 1/4 and 3/8  spur_dc_below_fs_db, the worst of the six records;
+LSB above the mid-scale    the mid-scale record also gives each channel's final
+code centre, and at 121.5  offset estimate against its simulated offset
+and 124.25 code LSB
+2.3996 MHz (bin 7863) at   sndr_single_db, single-channel mode at 5 MS/s
+-1 dBFS, channel A alone
+=========================  ====================================================
+
+The chopper maps a dc level x and -x onto the same pair of levels, so both
+records near the end of the range are taken at the top; the second is where
+the dither and an offset of 1.5 LSB still keep clear of clipping. The
+agreement bench runs the model on the 32 conversions of its transistor ramp
+(``+record=list``), with the block parameters of the nominal circuit at the
+same corner, the transistor run's chop signs and dither levels, and noise
+off, and compares the codes one by one.
+
+The model's own tests (tests/test_model.py) check codes of an ideal channel
+under both chop signs, over-range codes, the dither and offset steps, a
+weight error, a garbled conversion list, the notch's convergence against
+(1 - 2^-18)^n, the removal of chopped offsets, and saturation of the
+corrected output. A model run takes about 2 s of CPU a record of 2^22
+conversions.
+
