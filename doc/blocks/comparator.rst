@@ -176,11 +176,56 @@ replaced it.
 
 The testbench ``benches/comparator.sp`` drives the inputs as in the channel:
 a differential source around 0.7 V, 25 ohm a side, an rsil of 50 ohm, the
-sampler, and the DAC with every control low. Each output is loaded by an
-inverter of standard-cell size on the logic supply and 10 fF of route. The
-sampler and the DAC have a supply of their own, so that the energy figure is
-the comparator's. The comparator is the first instance of the testbench, so
-that its mismatch draws do not depend on what follows it.
+sampler, and the load that the DAC presents in its reset state, which it
+holds through the whole run. Each output is loaded by an inverter of
+standard-cell size on the logic supply and 10 fF of route. The sampler and
+the DAC load have a supply of their own, so that the energy figure is the
+comparator's. The comparator is the first instance of the testbench and the
+sampler the second, so that their mismatch draws do not depend on what
+follows them.
+
+The DAC load takes the place of the cell, whose 120 buffer and driver
+transistors would more than double the MOS devices of the run while only
+the drivers' on-resistance reaches the top plates. Each top plate carries
+the cell's units in the groups of the following table, as cap_cmim
+instances of 2 x 2 um with m. Each driven group sits behind one driver whose
+width and junction areas are the sums over the conducting drivers of the
+cell that it replaces. The N side is the same as the P side.
+
+==========================  ============  ============  ==========================
+group                       units         bottom plate  held by
+==========================  ============  ============  ==========================
+a halves, weights 6 to 3    120           VREF          PMOS 7.5/0.13 um, 27 fF
+                                                        of wire
+a halves, weights 2 to 0    7             VREF          PMOS 1.5/0.13 um
+b halves, weights 6 to 3    120           VSSA          NMOS 1.95/0.13 um, 27 fF
+                                                        of wire
+b halves, weights 2 to 0    7             VSSA          NMOS 0.45/0.13 um
+reference dummy             1             VREF          tied
+ground dummy, dither 1      2             VSSA          tied
+dither 0                    1.4 x 1.4 um  VSSA          tied
+top-plate wiring            15 fF         VSSA          wire load
+==========================  ============  ============  ==========================
+
+The kickback of each clock edge reaches the top plates through the
+drivers' resistance, so the drivers stay in the load. Weights 6 to 3 have
+drivers scaled to their load, while the minimum drivers of weights 2 to 0
+settle their few units faster, so each half is split into two groups. A
+first load with one driver for all 127 units of a half spread the small
+weights' extra strength over the array. At slow_cold with the nominal
+devices it gave an offset of 0.117 mV against -0.039 mV with the whole DAC
+and a decision time 0.9% shorter. The drivers that are off in reset, the
+buffers and the P side's dither drivers are left out, because none of them
+moved a figure. The whole DAC without its buffers gave the same offset and
+1.0046 against 1.0043 ns at slow_cold, and the one-driver load with the
+other three gave the same offset and 0.9954 against 0.9955 ns.
+
+The capacitor groups draw no mismatch (``mm_ok=0``), because with m a group
+would take the draw of one unit, about 0.5%, where the cell's 257 units a
+side average theirs to about 0.04%. With a hold step of about 10.5 mV on each
+top plate at typ, that difference is a few microvolts of offset. The
+drivers keep their mismatch, and it reaches the offset, as shown in
+section 7.
 
 Everything happens in one transient started from zero with uic, in fourteen
 10 ns cycles after 20 ns of power-up, while the boost capacitors of the
@@ -252,12 +297,12 @@ slow_cold     4         -3.945, -3.555         0.938, 0.985
 ==========
 
 Every figure in this section comes from the extracted cell (Magic,
-capacitance only) in ``benches/comparator.sp``, with the sampler extracted
-and the DAC schematic. The specification's limits are 3 ns for the decision
-time and 6 mV for the offset sigma, at every corner. The mismatch figures
-below come from the clean CI run (``signoff run signoff/gruvic.toml``), 30
-samples at each corner, after the sampler's second drawing and with TRACK
-leading each cycle.
+capacitance only) in ``benches/comparator.sp``, with the sampler extracted.
+The specification's limits are 3 ns for the decision time and 6 mV for the
+offset sigma, at every corner. The mismatch figures below come from the
+clean CI run (``signoff run signoff/gruvic.toml``), 30 samples at each
+corner, after the sampler's second drawing and with TRACK leading each
+cycle, while the testbench still held the whole DAC (schematic).
 
 ==========================  ========  =========  ========  ========
 figure                      typ       slow_cold  slow_hot  fast_hot
@@ -265,6 +310,55 @@ figure                      typ       slow_cold  slow_hot  fast_hot
 decision time, worst, ns    0.598     1.021      0.960     0.448
 offset sigma, mV            2.98      2.88       3.29      3.23
 ==========================  ========  =========  ========  ========
+
+The DAC load of section 6 replaced the whole DAC after both testbenches had
+run the same 30 samples at typ and slow_cold (``signoff sim
+signoff/gruvic.toml comparator --corner typ --samples 30 -j 2``, and the
+same at slow_cold). Their figures are given in the following table. The
+runs with the whole DAC give the figures of the clean CI run.
+
+==============================  ==========  ==========  ==========  ==========
+figure                          typ, DAC    typ, load   slow_cold,  slow_cold,
+                                                        DAC         load
+==============================  ==========  ==========  ==========  ==========
+offset sigma, mV                2.977       2.944       2.885       2.859
+offsets, mV                     -4.88 to    -4.96 to    -4.65 to    -4.80 to
+                                6.84        6.99        6.68        6.84
+decision time, worst, ns        0.5977      0.5974      1.0208      1.0196
+decision time, mean change, %               -0.02                   -0.20
+energy, pJ                      0.295 to    0.295 to    0.216 to    0.216 to
+                                0.297       0.297       0.217       0.217
+==============================  ==========  ==========  ==========  ==========
+
+The offset sigma moves by -1.1% at typ and -0.9% at slow_cold, and the worst
+decision time by -0.04% and -0.11%. Single samples move by up to 0.39 mV at
+typ and 0.70 mV at slow_cold, in both directions, because the drivers'
+mismatch reaches the offset through the kickback, and the load's eight
+drivers draw other numbers than the cell's 120 devices. With the drivers'
+mismatch turned off in both testbenches (``mm_ok=0``), sample 16 at
+slow_cold gives an offset of 0.430 mV in both, against -0.039 mV with the
+whole DAC and 0.664 mV with the load, and decision times of 1.0049 and
+1.0040 ns. The differences between the two testbenches have a standard
+deviation of 0.25 mV at typ and 0.30 mV at slow_cold, so the drivers of
+each add about 0.2 mV rms to the offset. The kit's mismatch model gives the
+load's PMOS of weights 6 to 3 the same threshold spread (2.2 mV) as the
+cell's four drivers weighted by the units they hold, so the sigma holds
+while single samples move.
+
+The nominal devices give the same offset in both testbenches at the four
+corners, and the decision times of the following table (``signoff sim``
+with ``--samples 0``, the whole DAC put back by hand in the same run
+folders at slow_cold, slow_hot and fast_hot).
+
+==========  ==========  ===============  ================
+corner      offset, mV  decision, ns     decision, ns
+                        (DAC)            (load)
+==========  ==========  ===============  ================
+typ         0.117       0.5874           0.5874
+slow_cold   -0.039      1.0043           1.0048
+slow_hot    0.117       0.9457           0.9432
+fast_hot    0.117       0.4399           0.4390
+==========  ==========  ===============  ================
 
 Before the sampler's second drawing, 30 samples at slow_cold gave a worst
 decision time of 1.07 ns and an offset sigma of 2.84 mV (offsets -4.6 to
@@ -277,19 +371,21 @@ The nominal offset lay within one search step of zero (0.039 mV) at every
 corner that was run with the sampler's first drawing, which shows that the
 drawn halves match. The testbench's offset includes the sampler's held
 offset, which its second drawing moved to about -0.1 mV, and the crossed
-corners below then read 0.117 mV at most of them. At fast_hot
-the nominal devices give 0.44 ns and 0.42 pJ. At slow_cold the nominal devices
-give 1.04 ns on the extracted cell against 1.00 ns on the schematic, so the
-wiring of the drawn cell adds about 0.04 ns there.
+corners below read 0.117 mV. At fast_hot the nominal devices give 0.44 ns
+and 0.42 pJ. With the sampler's first drawing and the first TRACK timing,
+the nominal devices at slow_cold gave 1.04 ns on the extracted cell against
+1.00 ns on the schematic, so the wiring of the drawn cell adds about 0.04 ns
+there.
 
 The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
-each with the nominal devices (extracted comparator and sampler, DAC
-schematic), with the testbench as it now stands: by ``make crossed`` for the
-sampler and DAC, and by the same command for the comparator alone after
-TRACK was moved ahead of each cycle. Their figures are
-given in the following table. Passives follow the process (bcs for ff,
-wcs for ss) except where the name says otherwise, and are typical for fs
-and sf.
+each with the nominal devices (extracted comparator and sampler): by ``make
+crossed`` for the sampler and DAC, and by ``signoff sim
+signoff/crossed/gruvic_crossed.toml comparator --samples 0`` for the
+comparator with the DAC load. Their figures are given in the following
+table. Passives follow the process (bcs for ff, wcs for ss) except where the
+name says otherwise, and are typical for fs and sf. With the whole DAC,
+``make crossed`` gave the same decision times, energies within 0.001 pJ,
+and 0.195 mV of offset at ff_hot_slow_rc.
 
 ================  =======  =======  ======  ===========  ===========  ==========
 corner            process  VDDA, V  T, C    offset, mV   decision,    energy, pJ
@@ -299,24 +395,53 @@ ff_low_hot        ff       1.08     125     0.117        0.58         0.281
 ff_cold_fast_rc   ff       1.32     -40     0.117        0.39         0.364
 fs_low_cold       fs       1.08     -40     0.117        0.75         0.229
 sf_low_cold       sf       1.08     -40     0.117        0.75         0.225
-fs_high_hot       fs       1.32     125     0.117        0.53         0.399
+fs_high_hot       fs       1.32     125     0.117        0.53         0.398
 sf_high_hot       sf       1.32     125     0.117        0.53         0.393
 ss_cold_fast_rc   ss       1.08     -40     0.117        0.99         0.216
-ff_hot_slow_rc    ff       1.32     125     0.195        0.44         0.426
+ff_hot_slow_rc    ff       1.32     125     0.117        0.44         0.425
 ================  =======  =======  ======  ===========  ===========  ==========
 
-A run of the testbench on the extracted cell takes about 20 s of CPU time
-a sample at slow_cold (9.9 CPU minutes for 30 samples), 17 s at slow_hot
-(8.6 minutes) and 16 s at the nominal and crossed corners, counted from
-``signoff sim`` with two runs side by side.
+8. Run Time
+===========
 
-A stand-in for the DAC was tried to cut this time: the capacitor array of
-each side as two cap_cmim groups with m, their bottom plates held at VREF
-and VSSA by one PMOS and one NMOS of the drivers' summed width. It ran in
-about 10 s a sample, and its nominal offset at slow_cold agreed with the
-full DAC within one search step on the schematic and on the extracted cell.
-Its decision time was 0.03 ns shorter on the schematic (0.97 against
-1.00 ns) and 0.02 ns shorter on the extracted cell (1.02 against 1.04 ns),
-and over four mismatch samples at slow_cold on the schematic the offsets
-differed by 0.16 to 0.55 mV, several search steps. The stand-in was
-therefore not adopted, and the testbench keeps the whole DAC.
+Nearly all of a run's CPU time is the evaluation of the PSP models (the
+matrix load is 90% of the analysis time), so it follows the number of MOS
+devices at a nearly fixed count of Newton iterations. The DAC load brings
+the run from 216 MOS devices to 104. The times of the following table are
+the user time of sample 1 run alone by hand in its ``signoff sim`` run
+folder (``rusage all`` after the transient), repeated 9 to 12 times, and
+the whole ``signoff sim`` with ``-j 2`` divided by its samples (30, and 4
+for the second figure of the load).
+
+===============================  ================  ================
+figure                           typ               slow_cold
+===============================  ================  ================
+DAC load, one run, s             11.4 to 19.6      13.6 to 19.1
+                                 (median 16.5)     (median 15.7)
+whole DAC, one run, s            30.2 to 44.2      20.8 to 39.5
+                                 (median 37.9)     (median 33.0)
+DAC load, two side by side, s    17.2, 18.2        16.2, 16.2
+whole DAC, two side by side, s   35.2              37.2
+Newton iterations, DAC load      19072             18773
+Newton iterations, whole DAC     19530             18681
+===============================  ================  ================
+
+The machine was shared with other jobs, which changed the speed of a core
+by up to a factor of two within the day, so the ratio of the two
+testbenches (0.43 at typ and 0.47 at slow_cold, from the medians) is the
+steadier figure. The whole DAC took 20.8 s at slow_cold when the machine
+was quietest, and 26 s a sample in a run of ``.ci/run`` held to 2 cores,
+which puts the DAC load near 10 s and 12 s there.
+
+The largest time step stays at 100 ps. On sample 1 at slow_cold, with the
+first, one-driver load, a step of 400 ps saved 6% of the iterations but
+shortened the decision time by 0.6%, 50 ps lengthened it by 0.3%, and
+``reltol=1e-5`` lengthened it by 2%. A difference of a few tenths of a
+percent between two runs is therefore within the integration error.
+
+An earlier stand-in, with one PMOS and one NMOS of the drivers' summed width
+a side, was set aside because four samples at slow_cold moved by 0.16 to
+0.55 mV and the nominal decision time by 0.02 to 0.03 ns. The moves of
+single samples are most likely those of the drivers' mismatch above, and
+the one-driver load of section 6 shows the same kind of shift in decision
+time.
