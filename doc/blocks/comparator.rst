@@ -201,11 +201,16 @@ a halves, weights 2 to 0    7             VREF          PMOS 1.5/0.13 um
 b halves, weights 6 to 3    120           VSSA          NMOS 1.95/0.13 um, 27 fF
                                                         of wire
 b halves, weights 2 to 0    7             VSSA          NMOS 0.45/0.13 um
-reference dummy             1             VREF          tied
-ground dummy, dither 1      2             VSSA          tied
-dither 0                    1.4 x 1.4 um  VSSA          tied
+coarse dither unit,         3             VSSA          tied
+dither 1 or its copy
+dither 0 or its copy        1.4 x 1.4 um  VSSA          tied
 top-plate wiring            15 fF         VSSA          wire load
 ==========================  ============  ============  ==========================
+
+The load follows the cell's reset state, so it must be changed with the
+cell. Since the dither was centred, the former reference dummy is part of
+the coarse dither unit and rests at VSSA; the 30-sample comparison below
+was made before that change, with that half-unit at VREF.
 
 The kickback of each clock edge reaches the top plates through the
 drivers' resistance, so the drivers stay in the load. Weights 6 to 3 have
