@@ -280,8 +280,8 @@ its fix. Figures are from the schematic unless a line says otherwise.
        1.6 Vpp (project row full_scale).
      - Top-plate sampling with the 0.8 V reference scales every DAC step by
        C_sw/(C_sw + C_fixed + C_P), where C_sw is the switched array, C_fixed
-       the dummy half-units and the dither capacitors, and C_P the top-plate
-       parasitic. 1.6 Vpp needs C_fixed and C_P both zero.
+       the fine dither capacitors (the former dummy half-units are now the
+       coarse dither steps), and C_P the top-plate parasitic. 1.6 Vpp needs C_fixed and C_P both zero.
      - Attempts so far, each a converter record at typ: the first cut with
        the 2 x 2 um half-unit and schematic cells, C_P/C_T 3.1%, gave
        1.547 Vpp; the drawn sampler of the first pass raised C_P/C_T to
@@ -290,3 +290,41 @@ its fix. Figures are from the schematic unless a line says otherwise.
        brought C_P/C_T to 3.38%, and the record with every drawn cell
        extracted gave 1.541 Vpp. The row stays in signoff/pending with its
        best figure.
+   * - In the converter model at typ, one of five mismatch samples gave an
+       fs/2 spur of -57.7 dBFS for a dc input 3/8 LSB above the mid-scale
+       code centre (model bench, spur_dc), against -60 dBFS.
+     - The binary weights' mismatch (about 0.05 LSB) leaves the codes next
+       to the major transitions about 0.1 LSB wide or narrow, differently in
+       each channel. The chopped levels +x + o and -x + o of each channel
+       then meet different code widths, and the dither of 0 to 3/4 LSB,
+       within one code, does not average them, so the channel means stay up
+       to 0.24 LSB apart after calibration. With ideal weights the same
+       sample gave -91 to -103 dBFS; a comparator noise of 0.8 mV, the
+       plan's budget, instead of the 0.2 mV estimate, gave -60.5 dBFS.
+     - Tried in the model on the same block parameters: eight levels over
+       1.75 LSB gave -60.5 dBFS, sixteen over 3.75 LSB -63.9 dBFS. The
+       sixteen levels with a new 2 LSB capacitor raised C_P/C_T to 4.94%
+       (DAC bench at typ) against the 4% row, and the review of the change
+       found its one-sided range short at the top (design review A1, A2).
+       Built: each side's former dummy unit is a 1 LSB dither step, raised
+       by DITHER2 on the P side and DITHER3 on the N side, so the dither is
+       centred, -1 to +1.75 LSB, with no capacitance added (C_P/C_T 3.38%
+       at typ as before). The model bench at typ then gave -66.7 to
+       -76.4 dBFS over five samples (``signoff sim signoff/gruvic.toml model
+       --corner typ`` at 34d3b7e, with the earlier dc levels near the ends
+       of the range).
+   * - The clean CI run took more CPU time than the plan's budget (150
+       CPU minutes before the model, 200 with it).
+     - Every bench simulates the extracted chopper, sampler and comparator
+       (the chopper's wide switches extract as one device a finger), the
+       agreement bench adds its block simulations at every corner, and the
+       model bench runs its block simulations in each of its 20 runs. A
+       run's CPU time also grows by up to 45% with eight runs side by side
+       against two.
+     - The comparator bench holds the DAC's reset-state load in place of
+       the whole DAC (216 to 104 MOS devices, about 16 s a sample against
+       35 s), and the converter record's ramp is 32 samples between the
+       agreement ramp's levels instead of 64. The figure of the clean run
+       is in the README; while it is over, the item stands in
+       signoff/pending.
+
