@@ -17,44 +17,48 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of this revision's circuits and benches (915b103, and again ab49769 with the same figures) (`bash .ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), with the comparator at 30 mismatch samples a corner. The chopper, the sampler and the comparator are drawn, and every bench simulates their extracted layouts (capacitance only) in both channels. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads. The source column says which; `signoff` reports these rows as met "on the schematic", because the DAC in the same netlist is a schematic. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN: every failing item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 7181b96 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 6 cores of this machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| comparator.decision_ns, worst of 30 samples | at most 3 ns | 0.598 | 1.021 | 0.960 | 0.448 | chopper, sampler and comparator extracted | met |
-| comparator.offset_mv, sigma of 30 samples | at most 6 mV | 2.98 | 2.88 | 3.29 | 3.23 | chopper, sampler and comparator extracted | met |
-| sampler.settle_error_mv, held value after the sampling edge | at most 3 mV | 0.236 | 0.341 | 0.327 | 0.149 | chopper, sampler and comparator extracted | met |
-| converter.code_error_lsb, ramp and 4.69 MHz sine | at most 1 LSB | 0.792 | | | | chopper, sampler and comparator extracted | met |
-| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 45.5 | | | | chopper, sampler and comparator extracted | met |
-| agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.720 | 0.772 | 0.798 | 0.803 | chopper, sampler and comparator extracted | met |
-| agreement.model_diff_lsb | at most 1 LSB | | | | | | open: the model is not built yet |
-| model.sndr_db, spur_dc, spur_sine, sndr_single_db | | | | | | | open: the model is not built yet |
+| comparator.decision_ns, worst of 30 samples | at most 3 ns | 0.597 | 1.020 | 0.958 | 0.448 | comparator extracted, sampler extracted | met |
+| comparator.offset_mv, sigma of 30 samples | at most 6 mV | 2.94 | 2.86 | 3.28 | 3.21 | as above | met |
+| sampler.settle_error_mv, held value after the sampling edge | at most 3 mV | 0.230 | 0.329 | 0.320 | 0.148 | chopper, sampler and comparator extracted | met |
+| converter.code_error_lsb, ramp and 4.69 MHz sine | at most 1 LSB | 0.694 | | | | as above, DAC schematic | met |
+| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 45.9 | | | | as above | met |
+| agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.786 | 0.743 | 0.856 | 0.732 | as above | met |
+| agreement.model_diff_lsb, model against transistors | at most 1 LSB | 1 | 1 | 1 | 1 | model and transistors | met |
+| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.83 | 48.90 | 48.74 | 48.84 | model | met |
+| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 66.7 | 64.0 | 65.0 | 66.0 | model | met |
+| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 86.4 | 91.1 | 95.8 | 87.7 | model | met |
+| model.sndr_single_db, 2.4 MHz, single channel (stretch) | at least 46 dB | 47.46 | 47.48 | 47.42 | 47.51 | model | met |
+| logic.failures, self-checking bench around the model | 0 | 0 | | | | RTL in Verilator | met |
 | logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | RTL | met |
-| logic.failures | 0 | | | | | | open: the model bench is not built yet |
-| flow.worst_slack_ns, slow and fast corners with a 5% derate | at least 0 ns | 0.1105 | | | | routed block, OpenRCX parasitics | met in `signoff sim signoff/gruvic.toml flow` (7da7b6e), not yet in a clean CI run |
-| flow.route_violations | 0 | 0 | | | | routed block | as above |
-| converter.full_scale_vpp (project) | at least 1.6 Vpp | 1.541 | | | | chopper, sampler and comparator extracted | unmet, listed in `signoff/pending` |
-| converter.mode_errors (project) | 0 | 0 | | | | chopper, sampler and comparator extracted | met |
+| flow.worst_slack_ns, slow and fast corners with a 5% derate | at least 0 ns | 0.108 | | | | routed block, OpenRCX parasitics | met |
+| flow.route_violations | 0 | 0 | | | | routed block | met |
+| converter.full_scale_vpp (project) | at least 1.6 Vpp | 1.539 | | | | chopper, sampler and comparator extracted | unmet, in `signoff/pending` |
+| converter.mode_errors (project) | 0 | 0 | | | | as above | met |
 | logic.early_valid_codes (project) | 0 | 0 | | | | RTL | met |
 | cdac.cp_ratio_pct (project) | at most 4% | 3.38 | 3.17 | 3.16 | 3.64 | DAC schematic, sampler and comparator extracted | met |
 | cdac.settle_error_lsb (project) | at most 0.1 LSB | 0.0003 | 0.016 | 0.0015 | 0.0006 | as above | met |
-| cdac.weight_error_lsb, worst of 10 samples (project) | at most 0.25 LSB | 0.053 | | | | as above | met |
+| cdac.weight_error_lsb, worst of 10 samples (project) | at most 0.25 LSB | 0.064 | | | | as above | met |
 | sampler.device_voltage_v (project) | at most 1.65 V | 1.52 | 1.56 | 1.46 | 1.47 | chopper, sampler and comparator extracted | met |
+| model.sndr_db at typ, nominal circuit (project, `gruvic_model_check.toml`) | at least 44 dB | 48.90 | | | | model | met |
 
-Further figures of the same runs: the converter's gain error is 3.9% at typ (1.541 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.55 LSB, and the 32-sample ramps give gain errors of 3.4 to 4.0% over the corners. The sampler's held error splits into an offset of -0.07 to -0.11 mV, a gain error below 0.04% and a residue below 0.05 mV. The tracking time constant of the sampling path varies by 0.049, 0.118, 0.094 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`). The comparator draws 0.30 pJ a comparison at typ. Every row also holds at the eight crossed corners of `make crossed` (sampler, DAC and comparator benches), whose tables are in the block notes in `doc/blocks/`.
+Further figures of the same runs: the converter's gain error is 4.0% at typ (1.539 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.60 LSB, and the 32-sample ramps give gain errors of 3.3 to 4.0% over the corners. The model's SNDR without the notch is 40.5 to 48.4 dB over the corners and samples, so calibration gains up to 8 dB; its final offset estimates lie within -0.61 to +0.31 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.049, 0.118, 0.094 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.7 dB. The agreement bench's model differs from the transistors by one code in 6 to 16 of 32 conversions, which follows a gain about 0.5% smaller in the model at typ and slow_cold. Every transistor row also holds at the eight crossed corners of `make crossed`, whose tables are in the block notes in `doc/blocks/`. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
 
 ![Codes of the converter record at typical, drawn cells extracted](doc/plots/converter_codes.png)
 
-The plot shows the codes of the converter record at typ (the converter bench, drawn cells extracted, which `make converter` runs) with the dither taken out. The errors of the ramp and the dc level are against the ramp's fitted line, and those of the sine against its own four-parameter fit, which takes up the sampling path's tracking delay.
+The plot shows the codes of the converter record at typ (the converter bench of the same CI run, drawn cells extracted, which `make converter` runs) with the dither taken out. The errors of the ramp and the dc level are against the ramp's fitted line, and those of the sine against its own four-parameter fit, which takes up the sampling path's tracking delay.
 
 ### 1.1 Drawn cells
 
-Three cells are drawn by klayout.db scripts in `layout/` from the kit's PCells and checked by their own configurations of kind analog, each with one row on the cell alone at typ, slow_cold and fast_hot. The figures below come from the same CI run.
+Three cells are drawn by klayout.db scripts in `layout/` from the kit's PCells and checked by their own configurations of kind analog, each with one row on the cell alone at typ, slow_cold and fast_hot. The figures below come from the same CI run (extracted cells).
 
 | cell | area | extracted wiring | DRC, LVS | own row | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
 | gruvic_chopper | 12435 um2 | 699 fF | 0, match (102 devices) | tracking time constant into 1.64 pF, at most 80 ps | 35.5 | 56.1 | 30.6 |
-| gruvic_sampler | 5528 um2 | 237 fF | 0, match (42 devices) | held error, at most 3 mV | 0.246 | 0.326 | 0.179 |
+| gruvic_sampler | 5528 um2 | 237 fF | 0, match (42 devices) | held error, at most 3 mV | 0.245 | 0.316 | 0.174 |
 | gruvic_comparator | 567 um2 | 56 fF | 0, match (45 devices) | decision time at 3 mV with its loads, at most 3 ns | 0.579 | 0.976 | 0.432 |
 
 The comparator's input pair and both latch pairs are common centroids (A B B A | B A A B between dummies), and its right half is the mirror image of its left. The chopper's four gates and the sampler's two switches are placed as mirror images about the cell's axis. The planted layout fault wires the comparator's output inverters to the wrong track, and the comparator's LVS catches it.
@@ -112,18 +116,21 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The clean CI run of ab49769 (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME; later commits change only documents) took 28 minutes of wall time on 8 cores (1689 s) and 196 CPU minutes of user time in all, with eight runs side by side. It gave the same figures as the run quoted in section 1. The CPU time of each bench, one ngspice thread a run, is taken by `.ci/run` from each run folder's deck and log times and is given in the table below.
+The clean CI run of 7181b96 (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME, held by taskset to 6 of this machine's 8 cores, so `-j 6`) took 50 minutes of wall time (3012 s) and 252 CPU minutes of user time and 1.6 of system time in all (`times` at the end of `.ci/run`). A second clean run of the same commit, held to the other 2 cores, ran at the same time. The table below gives each bench's time as `.ci/run` takes it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record, whose three segments run side by side. With six runs side by side, and the second CI run on the other cores, these times run ahead of the CPU time: they add up to 289 minutes against the 254 that `times` gives.
 
-| configuration | bench | runs | CPU time a run | CPU time in all |
+| configuration | bench | runs | time a run | time in all |
 |---|---|---|---|---|
-| gruvic | comparator | 120 (30 samples at 4 corners) | 30 s | 59 min |
-| gruvic | agreement | 4 | 16 min | 64 min |
-| gruvic | converter | 1, as 4 segments side by side | 16 min a segment | 63 min |
-| gruvic | sampler | 4 | 3.1 min | 12 min |
-| gruvic | cdac | 14 (4 corners and 10 samples) | 36 s | 8 min |
-| gruvic | logic, faults (cdac at 4 corners, two in the logic) | | | 1 min |
-| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 80 s | 4 min |
-| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 16 s | 1 min |
+| gruvic | agreement | 4 | 25 min | 99.7 min |
+| gruvic | converter | 1, as 3 segments side by side | 22 min a segment | 64.7 min |
+| gruvic | model | 20 (5 samples at 4 corners) | 3.0 min | 59.4 min |
+| gruvic | comparator | 120 (30 samples at 4 corners) | 13 s | 25.8 min |
+| gruvic | sampler | 4 | 4.1 min | 16.3 min |
+| gruvic | cdac | 14 (4 corners and 10 samples) | 48 s | 11.1 min |
+| gruvic | flow | 1 | 3.7 min | 3.7 min |
+| gruvic | logic, and the faults (cdac at 4 corners, three in the logic) | | | 2.5 min |
+| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 90 s | 4.5 min |
+| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 16 s | 0.8 min |
 | gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
+| gruvic_model_check | model at typ, and its planted DAC fault | 2 | 2.7 and 2.0 min | 4.7 min |
 
-This is over the 150 CPU minutes set for this stage, and the item stands in `signoff/pending`. The time a run depends on the load: the same agreement ramp took 11 minutes with four runs side by side, and the comparator bench 17 to 20 s a sample with two. A run of `.ci/run` held to 2 cores of this machine (taskset) was started but not finished within the session; its comparator bench took 26 s a sample there, against 30 s with eight runs side by side. At such rates a machine with 2 cores would need about 85 to 100 minutes of wall time, close to CI's 120-minute limit. The flow bench was added after that run. By itself it took 3.8 CPU minutes and 2 min 53 s of wall time (gruvic_control, conversion logic, section 7).
+This is over the plan's 200 CPU minutes with the model, and the item stands in `signoff/pending`. Against the run of ab49769 (196 CPU minutes before the model), the comparator bench went from 59 to 26 minutes with the DAC's reset-state load, and the converter record lost its second ramp segment; the model bench, the agreement bench's block simulations and model half, the logic bench and the flow added about 85. The time a run depends on the load: the agreement ramp took 11 minutes a corner with four runs side by side in the run of ab49769's session, and 25 here. The run held to 2 cores had reached the agreement bench after 54 minutes, slowed by the 6-core run beside it for the first 50; it was not finished when this table was written, so no figure for 2 cores is claimed.
