@@ -27,9 +27,10 @@ The offset mismatch between the channels, which would leave a tone at fs/2,
 is removed in the background. The chopper multiplies each channel's input
 by a pseudorandom sign, the logic mirrors the code back with the same sign,
 and an accumulator notch of step 2^-18 on each channel's chopped codes then
-tracks the channel's offset, which it subtracts. A subtractive dither of 0,
-1/4, 1/2 or 3/4 LSB from a second sequence keeps the channel means free of
-quantisation error for dc inputs. The corrected output carries four
+tracks the channel's offset, which it subtracts. A subtractive dither of -1
+to +1.75 LSB in steps of 1/4 LSB from a second sequence keeps the channel
+means free of quantisation error and of the DAC's nonlinearity next to the
+major transitions for dc inputs. The corrected output carries four
 fractional bits. The notch is delivered as the converter model's
 (section 6); the control logic provides the code, its channel, its chop
 sign and its dither level for it.
@@ -74,7 +75,8 @@ CODE[7:0]            out     code, mirrored back by the chop sign
 CODE_VALID           out     high for one cycle with each valid code
 CODE_CHANNEL         out     0 for channel A, 1 for B
 CODE_CHOP            out     1 when the code was taken with the crossed chopper
-CODE_DITHER[1:0]     out     dither level of the code, in quarter LSB
+CODE_DITHER[3:0]     out     dither bits of the code; the level is
+                             d0 + 2 d1 + 4 d2 - 4 d3 quarter LSB
 ===================  ======  ==================================================
 
 The channel controls run between the logic and each channel, suffixed _a
@@ -89,7 +91,8 @@ cclk                 logic   comparator clock, the clock gated by the
                              comparison window
 phigh[6:0],          logic   DAC weight i switched for a decision of 1 or 0
 nhigh[6:0]
-dither[1:0]          logic   dither capacitors, 1/2 and 1/4 LSB
+dither[3:0]          logic   dither steps: +1/4, +1/2 and +1 LSB on the P
+                             side, -1 LSB on the N side
 dec                  analog  comparator decision, 1 when the P top plate is
                              higher
 ===================  ======  ==================================================
@@ -119,8 +122,9 @@ start of 19                  CODE_VALID high for one cycle
 ===========================  ==================================================
 
 The chop sign comes from a 23-bit LFSR (x^23 + x^18 + 1) and the dither
-from a 31-bit LFSR (x^31 + x^28 + 1), with fixed seeds, each advancing once
-for every conversion that starts. A code taken with the crossed chopper is
+from a 31-bit LFSR (x^31 + x^28 + 1), with fixed seeds; the chop sequence
+advances one step and the dither sequence four for every conversion that
+starts. A code taken with the crossed chopper is
 mirrored by inversion (255 - k), which never wraps at the ends of the range.
 The routed logic meets its timing at 100 MHz with 0.11 ns of worst slack at
 the slow and fast corners with a 5% derate (gruvic_control, conversion
@@ -207,32 +211,158 @@ layout. Every figure comes from the run named in section 7.4.
 7.1 Dynamic Performance
 -----------------------
 
-FIGURES_DYNAMIC
+The dynamic figures come from the model, after 2^22 conversions from a zero
+notch state, over the last 2^14 (section 6). Minimum and maximum are taken
+over 5 mismatch samples at each of the four corners; typical is the nominal
+circuit at typ.
+
+==================================  =======  =======  =======  ======  ======
+Parameter                           Min      Typ      Max      Unit    Source
+==================================  =======  =======  =======  ======  ======
+SNDR, 4.9 MHz at -1 dBFS,           48.74    48.90    49.00    dB      model
+interleaved (at least 44)
+SNDR before calibration             40.5              48.4     dB      model
+fs/2 spur, 4.9 MHz sine, below      86.4              123.4    dB      model
+full scale (at least 60)
+fs/2 spur, dc input, worst of six   64.0              76.8     dB      model
+levels, below full scale (at
+least 60)
+SNDR, single channel, 2.4 MHz at    47.42             48.01    dB      model
+-1 dBFS (stretch, at least 46)
+Comparator noise, input-referred,   0.16     0.21     0.30     mV rms  .noise
+estimate                                                               estimate
+==================================  =======  =======  =======  ======  ======
+
+The spectra before and after calibration and the transfer of the model at
+typ on the nominal circuit are shown below.
+
+.. image:: plots/model_spectrum.png
+
+.. image:: plots/model_transfer.png
 
 7.2 Transfer and Static Performance
 -----------------------------------
 
-FIGURES_STATIC
+The transfer figures come from the transistor benches with the control
+logic in ngspice: the 32-sample ramp at every corner (agreement bench) and
+the ramp, the 4.69 MHz sine and the MODE change at typ (converter bench).
+Code error is taken against the ideal transfer after a fitted gain and
+offset.
+
+==================================  =======  =======  =======  ======  =============
+Parameter                           Min      Typ      Max      Unit    Source
+==================================  =======  =======  =======  ======  =============
+Resolution                                   8                 bit
+Code error, 32-sample ramp (at      0.73     0.79     0.86     LSB     extracted
+most 1)                                                                cells
+Code error, ramp and sine at typ             0.69              LSB     extracted
+(at most 1)                                                            cells
+Gain error (from C_P/C_T)           3.3      4.0      4.0      %       extracted
+                                                                       cells
+Full scale, clipping level of the   1.539    1.539    1.549    Vpp     extracted
+fitted transfer (nominal 1.6)                                          cells
+Model against transistors, code              1        1        LSB     model and
+for code (at most 1)                                                   transistors
+MODE change faults                           0                         extracted
+                                                                       cells
+==================================  =======  =======  =======  ======  =============
+
+The codes of the converter bench at typ are shown below.
+
+.. image:: plots/converter_codes.png
 
 7.3 Blocks
 ----------
 
-FIGURES_BLOCKS
+The block figures are given below; the comparator's come from 30 mismatch
+samples at each corner.
+
+==================================  =======  =======  =======  ======  =============
+Parameter                           Min      Typ      Max      Unit    Source
+==================================  =======  =======  =======  ======  =============
+Comparator decision time at 3 mV    0.42     0.60     1.02     ns      extracted
+beyond the offset (at most 3)
+Comparator offset, sigma (at most   2.86     2.94     3.28     mV      extracted
+6)
+Held value error after the          0.15     0.23     0.33     mV      extracted
+sampling edge, full-scale step
+with a chop reversal (at most 3)
+Device voltage, worst of chopper    1.46     1.52     1.56     V       extracted
+and sampler (at most 1.65)
+C_P/C_T of the DAC (at most 4)      3.16     3.38     3.64     %       DAC schematic
+DAC step error 5 ns after an edge   0.0003            0.016    LSB     DAC schematic
+DAC binary weight error, worst of            0.064             LSB     DAC schematic
+10 samples at typ
+==================================  =======  =======  =======  ======  =============
 
 7.4 Runs
 --------
 
-FIGURES_RUNS
+Every figure of sections 7.1 to 7.3 and 9 comes from the clean CI run of
+7181b96 (``bash .ci/run``, which runs ``signoff run`` on every configuration
+in signoff/), except the comparator noise, which the model bench prints in
+the same run. The plots of the model come from its nominal run at typ in the
+same CI run (``make model-plots``). The crossed corners (``make crossed``)
+were run once in an earlier revision of the cells and benches, and their
+tables are in the block notes.
 
 8. Reference Input
 ==================
 
-REFERENCE
+The IP holds no reference buffer and no decoupling of its own on VREF. VREF
+carries only the charge of the DAC steps, about 1.2 pC for the heaviest
+conversion and 12.5 uA on average in interleaved mode at typ, and draws only
+leakage between steps. The reference must be fed through the network of the
+following table, with C_dec at the VREF pin.
+
+=======================================  =======  =======  =======  ======
+Parameter                                Min      Typ      Max      Unit
+=======================================  =======  =======  =======  ======
+VREF source voltage                               0.8               V
+C_dec, VREF pin to VSSA                  1                          nF
+R_dec, series resistance of C_dec        0.01              0.5      ohm
+R_s, source and board resistance                           5        ohm
+L_s, board, package and bond wire                          10       nH
+=======================================  =======  =======  =======  ======
+
+The bench benches/reference.sp holds both channels' DACs, with the drawn
+sampler and comparator extracted as their load, on one VREF network, and an
+ideal-VREF copy of channel A. Channel B converts the code that draws the
+most charge and resets 10 ns before A samples; A then converts the same
+code. Over R_s of 0.5 to 5 ohm and L_s of 1 to 10 nH with 1 nF, at typ and
+slow_cold (``make reference`` at 7e796e8, DAC schematic, sampler and
+comparator extracted), channel A's error against the ideal copy stays at or
+below 0.0100 LSB at its decision instants and below 0.0001 LSB at its
+sampling instant, against a bound of 0.1 LSB; slow_hot and fast_hot at
+5 ohm and 10 nH gave 0.0097 and 0.0071 LSB. The maxima are the largest
+values swept, not the point of failure. A C_dec of 220 pF with 10 nH
+resonates near the 100 MHz step rate and reached 0.110 LSB at slow_cold, so
+the 1 nF minimum is the effective capacitance over temperature and bias.
+The sweep and the further runs are in VREF, the reference input
+(doc/blocks/reference.rst).
 
 9. Power and Area
 =================
 
-POWER_AREA
+Power is the analog supply plus the reference in interleaved mode at typ
+(1.2 V, 27 C), logic excluded, from the converter bench's supply charge
+over ten frames. The area is listed by block.
+
+==================================  ===========  ==================================
+Item                                Value        Source
+==================================  ===========  ==================================
+VDDA plus VREF power, interleaved,  45.9 uW      converter bench, extracted cells
+typ (at most 120)
+gruvic_chopper, a channel           12435 um2    drawn cell
+gruvic_sampler, a channel           5528 um2     drawn cell
+gruvic_comparator, a channel        567 um2      drawn cell
+gruvic_cdac, a channel              about 2060   MIM area of its half-units, not
+                                    um2 of MIM   drawn
+gruvic_control, routed block        35759 um2    stock flow, 189.1 x 189.1 um
+==================================  ===========  ==================================
+
+The power budget of the plan was 60 uW. The comparator draws 0.30 pJ a
+comparison at typ, and the DAC about 1.0 pJ a conversion from VREF.
 
 10. Drawn Cells
 ===============
@@ -244,7 +374,34 @@ these extractions. The DAC and the levels above are schematics with
 estimated wire loads, and the control logic is the routed block of the
 stock flow.
 
-CELLS
+The cells' own rows, from their kind-analog configurations in the same CI
+run, are given below.
+
+==================  ==========  ==========  ========================  =====  =========  ========
+Cell                Area, um2   DRC, LVS    Own row                   typ    slow_cold  fast_hot
+==================  ==========  ==========  ========================  =====  =========  ========
+gruvic_chopper      12435       0, match    tracking time constant    35.5   56.1       30.6
+                                            into 1.64 pF, ps (at
+                                            most 80)
+gruvic_sampler      5528        0, match    held error, mV (at most   0.245  0.316      0.174
+                                            3)
+gruvic_comparator   567         0, match    decision time at 3 mV     0.579  0.976      0.432
+                                            with its loads, ns (at
+                                            most 3)
+==================  ==========  ==========  ========================  =====  =========  ========
+
+The comparator's input pair and latch pairs are common centroids, and the
+chopper's four gates and the sampler's two switches are mirror images about
+each cell's axis. The pictures show the chopper, the sampler, the
+comparator and the routed control logic.
+
+.. image:: plots/gruvic_chopper_layout.png
+
+.. image:: plots/gruvic_sampler_layout.png
+
+.. image:: plots/gruvic_comparator_layout.png
+
+.. image:: plots/gruvic_control_routed.png
 
 11. What Is Not Shown
 =====================

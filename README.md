@@ -1,6 +1,6 @@
 # Gruvic
 
-Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2. It converts motor phase currents at 10 MS/s aggregate (each channel at 5 MS/s from a 100 MHz clock, 20 cycles a conversion, channel B 10 cycles behind A). With MODE high, channel A converts alone at 5 MS/s and channel B is held idle. The offset mismatch between the channels, which would leave a spur at fs/2, is removed in the background by random chopping: each channel's input is multiplied by a pseudorandom sign, the code is mirrored back with the same sign, and a notch removes each channel's offset. A subtractive dither of 0 to 3/4 LSB keeps the channel means free of quantisation error for dc inputs.
+Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2. It converts motor phase currents at 10 MS/s aggregate (each channel at 5 MS/s from a 100 MHz clock, 20 cycles a conversion, channel B 10 cycles behind A). With MODE high, channel A converts alone at 5 MS/s and channel B is held idle. The offset mismatch between the channels, which would leave a spur at fs/2, is removed in the background by random chopping: each channel's input is multiplied by a pseudorandom sign, the code is mirrored back with the same sign, and a notch removes each channel's offset. A subtractive dither of -1 to +1.75 LSB in steps of 1/4 LSB keeps the channel means free of quantisation error and of the DAC's nonlinearity next to the major transitions for dc inputs. The datasheet is `doc/datasheet.rst`.
 
 ```
               +------------------------ channel A (B identical) ----------------------+
@@ -81,7 +81,7 @@ Each channel follows the cycle schedule below, from the 100 MHz clock. Channel B
 | start of 18 | code registered with its chop sign and dither; DAC and DITHER return to reset |
 | start of 19 | code_valid high for one cycle with code, code_channel, code_chop and code_dither |
 
-The chop sign comes from a 23-bit LFSR (x^23 + x^18 + 1) and the dither from a 31-bit LFSR (x^31 + x^28 + 1), both with fixed seeds, each advancing once for every conversion that starts. A code taken with the crossed chopper is mirrored by inversion (255 - k). The dither is taken out as code - c d/4 LSB, with c the chop sign (+1 for code_chop low) and d the dither (0 to 3). The first conversion of each channel after reset, or of channel B after MODE returns low, gives no code_valid.
+The chop sign comes from a 23-bit LFSR (x^23 + x^18 + 1) and the dither from a 31-bit LFSR (x^31 + x^28 + 1), both with fixed seeds; the chop sequence advances one step and the dither sequence four for every conversion that starts. A code taken with the crossed chopper is mirrored by inversion (255 - k). The dither is taken out as code - c q/4 LSB, with c the chop sign (+1 for code_chop low) and q = d0 + 2 d1 + 4 d2 - 4 d3 the dither level from the four bits of code_dither (-4 to 7). The first conversion of each channel after reset, or of channel B after MODE returns low, gives no code_valid.
 
 ## 2. Use
 
