@@ -84,12 +84,13 @@ section 4).
 -------------
 
 Each weight is measured as in the DAC testbench. The top plates are reset to
-the common mode through the sampler, and PHIGH0 to PHIGH6, DITHER1 and
-DITHER0 rise in turn for 10 ns, 20 ns apart. A step is the top plates'
+the common mode through the sampler, and PHIGH0 to PHIGH6, DITHER1,
+DITHER0, DITHER3 and DITHER2 rise in turn for 10 ns, 20 ns apart. A step is the top plates'
 differential voltage 9.8 ns after the control rises against the voltage
 0.2 ns before, in LSB (6.25 mV). weights_lsb[i] is the step of PHIGH i,
-positive for a fall, and dither_lsb holds the steps of DITHER0 and DITHER1,
-positive for a rise. cp_ratio_pct is 100 (64/w6 - 1). Both DACs take the same
+positive for a fall, and dither_lsb holds the steps of DITHER0 to DITHER3,
+positive for a rise of the differential voltage (DITHER3, on the N side, is
+negative). cp_ratio_pct is 100 (64/w6 - 1). Both DACs take the same
 controls, and every unit capacitor draws its own mismatch.
 
 1.4 Sampling error
@@ -141,7 +142,7 @@ comparator.offset_a_mv, offset_b_mv     offsets on the top plates, mV
 comparator.noise_mv                     input-referred rms estimate, mV
 comparator.noise_note                   how the estimate was made, one line
 cdac.a, cdac.b: weights_lsb             steps of PHIGH0 to PHIGH6, LSB
-cdac.a, cdac.b: dither_lsb              steps of DITHER0 and DITHER1, LSB
+cdac.a, cdac.b: dither_lsb              steps of DITHER0 to DITHER3, LSB
 cdac.a, cdac.b: cp_ratio_pct            100 (64/w6 - 1), %
 sampling.straight, sampling.crossed     c0 to c5, mV
 sampling.rms_residual_mv                rms of each fit's residual, mV
@@ -176,7 +177,9 @@ slow_cold. The input-referred density is 3.0 nV/sqrt(Hz) at 1 GHz and
 
 The DAC steps are given in the following table in LSB, w0 to w6 for PHIGH0
 to PHIGH6 and d0 and d1 for DITHER0 and DITHER1. At the nominal corners both
-channels are equal.
+channels are equal. These runs were made before the coarse dither steps
+DITHER2 and DITHER3 were added; in the clean CI run of 7181b96 the DAC bench
+gives +0.967 and -0.967 LSB for them at typ.
 
 ================  ======  ======  ======  ======  =======  =======  =======  ======  ======  =====
 run               w0      w1      w2      w3      w4       w5       w6       d0      d1      C_P %
