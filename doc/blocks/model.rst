@@ -150,7 +150,7 @@ the dithered quantiser's error at the two chopped levels, which the notch
 cannot tell from an offset. The nominal circuit at typ gives 48.90 dB
 (gruvic_model_check.toml), and with the planted DAC fault of that
 configuration, which wires half of weight 4's N-side capacitance to weight
-3's driver, the same run falls below the 44 dB row.
+3's driver, the same run gives 22.6 dB.
 
 On the agreement bench's 32-sample ramp the model's codes differ from the
 transistors' by one in 15, 16, 6 and 6 conversions at typ, slow_cold,
