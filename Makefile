@@ -85,6 +85,8 @@ logic: logic-reset logic-bench
 # Control logic through the stock flow
 #------------------------------------------------------------------------------
 ROUTED := build/flow/results/ihp-sg13g2/gruvic_control/base/6_final.gds
+# Metal1 to Metal5, TopMetal1 and 2, and the block's boundary
+ROUTED_LAYERS := 8/0 10/0 30/0 50/0 67/0 126/0 134/0 189/0
 
 # Prints worst_slack_ns and route_violations; the work is kept in build/flow.
 flow:
@@ -92,7 +94,8 @@ flow:
 
 flow-picture:
 	test -f $(ROUTED) || { echo "no routed block: run make flow first"; exit 1; }
-	$(KLAYOUT_PYTHON) flow/picture.py $(ROUTED) $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/gruvic_control_routed.png
+	$(KLAYOUT_PYTHON) layout/picture.py $(ROUTED) $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
+	    doc/plots/gruvic_control_routed.png $(ROUTED_LAYERS)
 
 #------------------------------------------------------------------------------
 # Drawn cells

@@ -152,7 +152,9 @@ rst_n and mode bound                         1.64        1.85
 
 The flow bench printed ``worst_slack_ns = 0.1105`` (hold at the fast corner)
 and ``route_violations = 0``, which meet the rows logic_slack (at least 0 ns)
-and logic_route (at most 0). The detailed router left 212, 73, 41 and 0
+and logic_route (at most 0). After the dither outputs grew to four bits a
+channel, the clean CI run of 7181b96 gave 0.1084 ns and 0 violations; the
+table above and the cell counts below were not taken again. The detailed router left 212, 73, 41 and 0
 violations after its four iterations. The clock tree reaches the registers
 0.59 to 0.67 ns after clk at the slow corner and 0.25 to 0.29 ns at the fast
 one. No slew, capacitance or fanout limit is broken at either corner.
