@@ -173,14 +173,17 @@ after 2^22 conversions (0.42 s) from a zero state eight time constants have
 passed and an initial offset of one LSB is left at 0.03% of itself. The
 estimate wanders by about 2^-9.5 of the chopped input's rms value, which
 the chop sign spreads into noise, not into a tone. The convergence of the
-notch is shown below for the model at typ (section 6).
+notch is shown below for the model at typ on the nominal circuit (section
+6), for a dc input at mid-scale and for the 4.9 MHz sine, whose larger
+chopped signal makes the estimate wander by about 1 mV.
 
 .. image:: plots/notch_convergence.png
 
 The calibration holds for any input uncorrelated with the chop sequence,
 dc and fs/2 included. An input that follows the chop sequence, or a chop
 sign that the output chopper gets wrong, leaves the offset in the output;
-the model's tests show that a swapped chop sign fails the spur row.
+the measurement tests show that a record with a swapped chop sign fails the
+spur row.
 
 6. Model
 ========
@@ -193,7 +196,7 @@ the same corner and mismatch sample, in the same run: each channel's
 comparator offset, the DAC weights and dither steps of each channel, the
 sampling error fitted against input level and slope for each chop sign,
 and the comparator's input-referred noise, which is a .noise estimate and
-says so (the model's note, section 4). The model converts 2^22 conversions a
+says so (gruvic_model, converter model, section 2). The model converts 2^22 conversions a
 record from a zero notch state and the spectrum is taken over the last
 2^14.
 
