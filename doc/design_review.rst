@@ -253,7 +253,8 @@ that covers it. A finding whose covering test is not built yet says so.
        its own
      - moderate
      - converter record of 32 ramp samples instead of 64, comparator bench
-       shortened; the total is measured in the clean CI run
+       with the DAC's reset-state load in place of the cell; the total is
+       measured in the clean CI run (254 CPU minutes, still over)
      - the CI run's CPU table in the README; signoff/pending
        (ci_cpu_budget) while it is over
    * - A5
