@@ -143,7 +143,7 @@ The sampler switch and the comparator input pair make up the rest.
 
 The figures below come from the DAC's schematic in bench cdac, with the
 drawn sampler and comparator extracted as its load, in the clean CI run of
-``signoff run signoff/gruvic.toml``. Weights are differential steps in LSB of
+7181b96 (``signoff run signoff/gruvic.toml``). Weights are differential steps in LSB of
 6.25 mV, ideally 2^i, and every weight and dither step carries the same gain
 loss as cp_ratio_pct.
 
@@ -159,10 +159,13 @@ weight5_lsb             30.95     31.02      31.02     30.88
 weight6_lsb             61.91     62.04      62.04     61.75
 dither1_lsb             0.4837    0.4847     0.4847    0.4825
 dither0_lsb             0.2421    0.2422     0.2422    0.2421
+dither2_lsb             0.9673    0.9693     0.9694    0.9649
+dither3_lsb             -0.9673   -0.9693    -0.9694   -0.9648
 cp_ratio_pct            3.38      3.17       3.16      3.64
 settle_error_lsb        0.0003    0.016      0.0015    0.0006
 sequence_lsb            -21.76    -21.81     -21.81    -21.71
 vref_energy_pj          1.00      1.09       1.09      0.91
+weight_error_lsb        0.0002    0.0003     0.0002    0.0009
 ======================  ========  =========  ========  ========
 
 The crossed corners of ``signoff/crossed/gruvic_crossed.toml`` were run once
@@ -213,7 +216,8 @@ capacitance in that state only. Every control comes from a PWL source with
 100 ps edges behind 200 ohm.
 
 PHIGH0 to PHIGH6, DITHER1 and DITHER0 are then raised in turn for 10 ns each,
-20 ns apart. A full conversion follows with DITHER1 and the decisions
+20 ns apart, and DITHER3 and DITHER2 the same way after the conversion, from
+315 ns. A full conversion follows with DITHER1 and the decisions
 1 0 0 1 0 1 1 (PHIGH for 1, NHIGH for 0), one weight every 10 ns, and a
 return to reset. The bench prints the figures below. Each measurement starts
 from a failing value, and a failed one prints failing figures and ends the
@@ -224,8 +228,8 @@ Figure                Definition
 ====================  =========================================================
 weight0_lsb ..        differential step of each PHIGH weight, in LSB
 weight6_lsb
-dither1_lsb,          differential step of each dither capacitor, in LSB
-dither0_lsb
+dither0_lsb ..        differential step of each dither capacitor, in LSB
+dither3_lsb           (DITHER3's is negative)
 cp_ratio_pct          100 x (64 / weight6_lsb - 1), which is C_P/C_T in percent
 weight_error_lsb      worst of abs(weight_i - g 2^i) over weights 0 to 6, with
                       g the sum of the seven weights over 127
