@@ -216,10 +216,10 @@ capacitance in that state only. Every control comes from a PWL source with
 100 ps edges behind 200 ohm.
 
 PHIGH0 to PHIGH6, DITHER1 and DITHER0 are then raised in turn for 10 ns each,
-20 ns apart, and DITHER3 and DITHER2 the same way after the conversion, from
-315 ns. A full conversion follows with DITHER1 and the decisions
+20 ns apart. A full conversion follows with DITHER1 and the decisions
 1 0 0 1 0 1 1 (PHIGH for 1, NHIGH for 0), one weight every 10 ns, and a
-return to reset. The bench prints the figures below. Each measurement starts
+return to reset, and DITHER3 and DITHER2 are then raised the same way from
+315 ns. The bench prints the figures below. Each measurement starts
 from a failing value, and a failed one prints failing figures and ends the
 run with an error.
 
