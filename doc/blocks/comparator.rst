@@ -316,6 +316,16 @@ decision time, worst, ns    0.598     1.021      0.960     0.448
 offset sigma, mV            2.98      2.88       3.29      3.23
 ==========================  ========  =========  ========  ========
 
+With the DAC load and the centred dither, the clean CI run of 7181b96 gave
+the figures below, again 30 samples at each corner.
+
+==========================  ========  =========  ========  ========
+figure                      typ       slow_cold  slow_hot  fast_hot
+==========================  ========  =========  ========  ========
+decision time, worst, ns    0.597     1.020      0.958     0.448
+offset sigma, mV            2.94      2.86       3.28      3.21
+==========================  ========  =========  ========  ========
+
 The DAC load of section 6 replaced the whole DAC after both testbenches had
 run the same 30 samples at typ and slow_cold (``signoff sim
 signoff/gruvic.toml comparator --corner typ --samples 30 -j 2``, and the
