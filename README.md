@@ -133,4 +133,4 @@ The clean CI run of 7181b96 (`bash .ci/run` in a fresh clone beside `../shared`,
 | gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
 | gruvic_model_check | model at typ, and its planted DAC fault | 2 | 2.7 and 2.0 min | 4.7 min |
 
-This is over the plan's 200 CPU minutes with the model, and the item stands in `signoff/pending`. Against the run of ab49769 (196 CPU minutes before the model), the comparator bench went from 59 to 26 minutes with the DAC's reset-state load, and the converter record lost its second ramp segment; the model bench, the agreement bench's block simulations and model half, the logic bench and the flow added about 85. The time a run depends on the load: the agreement ramp took 11 minutes a corner with four runs side by side in the run of ab49769's session, and 25 here. The run held to 2 cores, slowed by the 6-core run beside it for its first 50 minutes, failed: its agreement run at typ, which shared the two cores with the converter record's three segments, had not finished within the bench's 30 minutes, and `signoff run` on `signoff/gruvic.toml` stopped .ci/run after 7025 s (117 minutes) with SIGNOFF FAIL for that reason alone (every other row gave the figures of the 6-core run's kind, faults 4 of 4 caught), before the other configurations ran. The agreement bench's time-out is now 60 minutes; that change was not run again, so landing within 120 minutes on 2 cores is not shown.
+This is over the plan's 200 CPU minutes with the model, and the item stands in `signoff/pending`. Against the run of ab49769 (196 CPU minutes before the model), the comparator bench went from 59 to 26 minutes with the DAC's reset-state load, and the converter record lost its second ramp segment; the model bench, the agreement bench's block simulations and model half, the logic bench and the flow added about 85. The time a run depends on the load: the agreement ramp took 11 minutes a corner with four runs side by side in the run of ab49769's session, and 25 here. The run held to 2 cores, slowed by the 6-core run beside it for its first 50 minutes, failed: its agreement run at typ, which shared the two cores with the converter record's three segments, had not finished within the bench's 30 minutes, and `signoff run` on `signoff/gruvic.toml` stopped .ci/run after 7025 s (117 minutes) with SIGNOFF FAIL for that reason alone (every other row held and the four faults were caught), before the other configurations ran. The agreement bench's time-out is now 60 minutes; that change was not run again, so landing within 120 minutes on 2 cores is not shown.
