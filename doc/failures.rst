@@ -327,4 +327,10 @@ its fix. Figures are from the schematic unless a line says otherwise.
        agreement ramp's levels instead of 64. The figure of the clean run
        is in the README; while it is over, the item stands in
        signoff/pending.
+   * - The run of .ci/run held to 2 cores stopped after 117 minutes with
+       SIGNOFF FAIL: the agreement run at typ gave no value.
+     - On 2 cores the agreement run shared the cores with the converter
+       record's three segments and passed the bench's 30-minute time-out.
+     - The agreement bench's time-out is 60 minutes. Not run again on 2
+       cores within the session.
 
