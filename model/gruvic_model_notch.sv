@@ -11,17 +11,11 @@ module gruvic_model_notch #(
 
     longint estimate = 0;
 
-    // dither level in quarter LSB: DITHER0 to DITHER2 add 1/4, 1/2 and 1 LSB,
-    // DITHER3 takes 1 LSB away
-    function automatic longint quarters(input logic [3:0] dither);
-        return longint'(dither[0]) + 2 * longint'(dither[1]) + 4 * longint'(dither[2]) - 4 * longint'(dither[3]);
-    endfunction
-
     // chopped value, mid-scale at 0, dither taken out
     function automatic longint chopped(input logic [7:0] code, input logic chop, input logic [3:0] dither);
         logic [7:0] raw;
         raw = chop ? ~code : code;
-        return 4 * longint'(raw) + 2 - 512 - quarters(dither);
+        return 4 * longint'(raw) + 2 - 512 - longint'(gruvic_sequence_pkg::dither_quarters(dither));
     endfunction
 
     // sixteenths of an LSB, 0 to 4095, mid-scale between codes 127 and 128

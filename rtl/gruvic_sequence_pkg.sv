@@ -26,6 +26,12 @@ package gruvic_sequence_pkg;
         return {state[26:0], bits[0], bits[1], bits[2], bits[3]};
     endfunction
 
+    // dither level in quarter LSB: DITHER0 to DITHER2 add 1/4, 1/2 and 1 LSB,
+    // DITHER3 takes 1 LSB away
+    function automatic int dither_quarters(input logic [3:0] dither);
+        return int'(dither[0]) + 2 * int'(dither[1]) + 4 * int'(dither[2]) - 4 * int'(dither[3]);
+    endfunction
+
     /* verilator lint_on UNUSEDSIGNAL */
 
 endpackage

@@ -91,7 +91,7 @@ module gruvic_control_tb;
             if (chop !== chop_bits[0] || dither !== expected_dither)
                 fail($sformatf("sequence: chop %b dither %b, recurrences give %b and %b", chop, dither,
                                chop_bits[0], expected_dither));
-            levels[dither[0] + 2 * dither[1] + 4 * dither[2] - 4 * dither[3] + 4]++;
+            levels[gruvic_sequence_pkg::dither_quarters(dither) + 4]++;
             if (dut.start_a) begin
                 next_chop[0] <= chop;
                 next_dither[0] <= dither;
