@@ -333,4 +333,11 @@ its fix. Figures are from the schematic unless a line says otherwise.
        record's three segments and passed the bench's 30-minute time-out.
      - The agreement bench's time-out is 60 minutes. Not run again on 2
        cores within the session.
+   * - The first build of the converter model gave code 0 for every
+       conversion of a dc input at mid-scale.
+     - Each channel module read its parameters in an initial block of its
+       own, and the top's initial block, which runs the record, came first,
+       so the channels converted with zero weights and offsets.
+     - The top calls each channel's setup function before the first
+       conversion; the model's tests check codes of known inputs.
 
