@@ -10,10 +10,10 @@ there. Exits non-zero when a simulation fails or a parameter can't be read.
 
 Comparator offset (offset_a_mv, offset_b_mv): the comparator decides high
 (OUTP high) exactly when v(topp) - v(topn) > offset. Each channel's comparator
-is found by a ten-step successive approximation over +/-40 mV with its own
-sampler and DAC as the source, as in the comparator testbench, and the top
-plates' difference from the source at the last step refers it to the top
-plates.
+is found by a nine-step successive approximation over +/-20 mV with its own
+sampler and the DAC's reset-state load as the source, as in the comparator
+testbench, and the top plates' difference from the source at the last step
+refers it to the top plates.
 
 Comparator noise (noise_mv): an estimate from .noise. The comparator is held
 at the first instant of its integration phase (CLK high, pair drains and
@@ -27,8 +27,9 @@ in LSB (6.25 mV) when PHIGH i rises, positive for a fall; dither_lsb holds
 the DITHER0 and DITHER1 steps, positive for a rise; cp_ratio_pct is
 100*(64/w6 - 1). Each DAC has its own sampler and comparator as the load.
 
-Sampling error (sampling): channel A on a 4.8993 MHz, -1 dBFS differential
-sine from 25 ohm a side. x is the source's differential voltage at the
+Sampling error (sampling): channel A's input resistors, chopper and sampler
+into the DAC's reset-state load and the comparator, on a 4.8993 MHz, -1 dBFS
+differential sine from 25 ohm a side. x is the source's differential voltage at the
 nominal sampling instant (TRACK's driver at half supply, falling), xdot its
 derivative, and y the top plates' difference 8 ns later. With s = +1 for the
 straight chopper and -1 for the crossed one, e = y - s*x in mV is fitted for

@@ -4,6 +4,8 @@ Gruvic model parameters: offsets of both channels' comparators
 * comparator_offset.sp  Comparator offsets of channels A and B
 *------------------------------------------------------------------------------
 
+.include ../dac_reset_load.spice
+
 *==============================================================================
 * Comparators
 *==============================================================================
@@ -42,7 +44,6 @@ vssa   vssa  0  0
 vddd   vddd  0  pwl(0 0 0.5n {vddd})
 vref   vref  0  pwl(0 0 0.5n {vref})
 vramp  ramp  0  pwl(0 0 0.5n 1)
-vctl   ctl   0  0
 
 *==============================================================================
 * Search weights
@@ -75,7 +76,7 @@ vcap1  cap1  0  pulse(0 1 {t0+7*period+capture} 10p 10p 0.1n 1)
 vcap0  cap0  0  pulse(0 1 {t0+8*period+capture} 10p 10p 0.1n 1)
 
 *==============================================================================
-* Channel A: search register, source, sampler and DAC
+* Channel A: search register, source, sampler and DAC load
 *==============================================================================
 
 * A switch samples the StrongARM's answer onto a capacitor at the end of the
@@ -112,11 +113,10 @@ xrinp_a  rinp_a  inp_a  vssa  rsil  w=2u  l=13u
 xrinn_a  rinn_a  inn_a  vssa  rsil  w=2u  l=13u
 
 xsamp_a  inp_a  inn_a  topp_a  topn_a  track  vdda  vssa  gruvic_sampler
-xdac_a   topp_a  topn_a  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl
-+        vdda  vref  vssa  gruvic_cdac
+xdac_a   topp_a  topn_a  vdda  vref  vssa  dac_reset_load
 
 *==============================================================================
-* Channel B: search register, source, sampler and DAC
+* Channel B: search register, source, sampler and DAC load
 *==============================================================================
 
 banswer_b  answer_b  0  v=0.5 + 0.5*tanh((v(xcomp_b.san) - v(xcomp_b.sap))/0.02)
@@ -149,8 +149,7 @@ xrinp_b  rinp_b  inp_b  vssa  rsil  w=2u  l=13u
 xrinn_b  rinn_b  inn_b  vssa  rsil  w=2u  l=13u
 
 xsamp_b  inp_b  inn_b  topp_b  topn_b  track  vdda  vssa  gruvic_sampler
-xdac_b   topp_b  topn_b  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl ctl ctl ctl  ctl ctl ctl ctl
-+        vdda  vref  vssa  gruvic_cdac
+xdac_b   topp_b  topn_b  vdda  vref  vssa  dac_reset_load
 
 *==============================================================================
 * Controls and comparator loads

@@ -3,7 +3,7 @@ Gruvic model parameters: sampling error of channel A on a 4.9 MHz sine
 *------------------------------------------------------------------------------
 * sampling.sp  Held values of a -1 dBFS sine, both chop signs
 *------------------------------------------------------------------------------
-.include ../../spice/gruvic_channel.spice
+.include ../dac_reset_load.spice
 
 *==============================================================================
 * Schedule
@@ -78,12 +78,26 @@ rchop    chop_drive    chop    200
 rlow     low_drive     low     200
 
 *==============================================================================
-* Channel A, DAC in reset and comparator clock low
+* Channel A's input network, DAC in reset and comparator clock low
 *==============================================================================
 
-xcha  inp inn chop chopen track low
-+     low low low low low low low  low low low low low low low
-+     low low low low outp outn vdda vref vssa  gruvic_channel
+* The channel's cells and wires up to the top plates, as in gruvic_channel,
+* with the DAC replaced by the load it presents in its reset state, which it
+* holds through this run (dac_reset_load.spice).
+xrinp  inp  inr_p  vssa  rsil  w=2u  l=13u
+xrinn  inn  inr_n  vssa  rsil  w=2u  l=13u
+xchop  inr_p inr_n chop_p chop_n chop chopen vdda vssa  gruvic_chopper
+xsamp  chop_p chop_n topp topn track vdda vssa          gruvic_sampler
+xdac   topp topn vdda vref vssa                         dac_reset_load
+xcomp  topp topn low outp outn vdda vssa                gruvic_comparator
+cwrinp inr_p   vssa 15f
+cwrinn inr_n   vssa 15f
+cwchp  chop_p  vssa 4f
+cwchn  chop_n  vssa 4f
+cwck   low     vssa 10f
+cwtr   track   vssa 10f
+cwcs   chop    vssa 10f
+cwce   chopen  vssa 10f
 
 * decision lines to the logic
 cwoutp  outp  vssa  10f
@@ -93,10 +107,10 @@ cwoutn  outn  vssa  10f
 
 .control
 set num_threads=1
-save v(track_drive) v(chop_drive) v(srcp) v(srcn) v(xcha.topp) v(xcha.topn)
+save v(track_drive) v(chop_drive) v(srcp) v(srcn) v(topp) v(topn)
 run
 let source = v(srcp) - v(srcn)
-let held = v(xcha.topp) - v(xcha.topn)
+let held = v(topp) - v(topn)
 wrdata sampling.txt v(track_drive) v(chop_drive) source held
 .endc
 

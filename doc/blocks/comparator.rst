@@ -207,8 +207,9 @@ dither 0 or its copy        1.4 x 1.4 um  VSSA          tied
 top-plate wiring            15 fF         VSSA          wire load
 ==========================  ============  ============  ==========================
 
-The load follows the cell's reset state, so it must be changed with the
-cell. Since the dither was centred, the former reference dummy is part of
+The load is the subcircuit dac_reset_load (benches/dac_reset_load.spice),
+which the model's offset and sampling decks hold as well. It follows the
+cell's reset state, so it must be changed with the cell. Since the dither was centred, the former reference dummy is part of
 the coarse dither unit and rests at VSSA; the 30-sample comparison below
 was made before that change, with that half-unit at VREF.
 

@@ -72,14 +72,15 @@ listed below.
 ====================  =========================================================
 Parameter             Source
 ====================  =========================================================
-offset_a, offset_b    each channel's comparator, its own sampler and DAC as the
-                      source, a search in one transient
+offset_a, offset_b    each channel's comparator, its own sampler and the DAC's
+                      reset-state load as the source, a search in one transient
 noise                 .noise of the comparator in its integration phase, an
                       estimate that leaves out the latch
 weights, dither       both DACs' single steps on their own top plates, with
                       sampler and comparator as the load
 sampling error        channel A's input resistors, chopper and sampler on a
-                      4.8993 MHz, -1 dBFS sine into the DAC and comparator,
+                      4.8993 MHz, -1 dBFS sine into the DAC's reset-state load
+                      and the comparator,
                       12 sampling instants a chop sign, fitted for each sign
 ====================  =========================================================
 

@@ -26,10 +26,10 @@ its real load, as the following table gives.
 ===================  ==========================  ==================================
 deck                 blocks                      load and source
 ===================  ==========================  ==================================
-comparator_offset    comparators A and B         each with its own sampler, DAC in
-                                                 reset, rsil input resistors and a
-                                                 25 ohm source, as in the
-                                                 comparator testbench
+comparator_offset    comparators A and B         each with its own sampler, the
+                                                 DAC's reset-state load, rsil input
+                                                 resistors and a 25 ohm source, as
+                                                 in the comparator testbench
 comparator_noise     comparator                  10 fF on each output, inputs
                                                  held for .noise, or at the common
                                                  mode through 25 ohm with 1.6 pF
@@ -37,8 +37,10 @@ comparator_noise     comparator                  10 fF on each output, inputs
 cdac_steps           DACs A and B                each with its own sampler and
                                                  comparator held in reset, as in
                                                  the DAC testbench
-sampling             channel A (gruvic_channel)  25 ohm a side, 30 fF of shared
-                                                 input wire, DAC in reset, CLK low
+sampling             channel A's input resistors 25 ohm a side, 30 fF of shared
+                     chopper, sampler and        input wire, the DAC's reset-state
+                     comparator, wires as in     load, CLK low
+                     gruvic_channel
 ===================  ==========================  ==================================
 
 1.1 Comparator offset
@@ -286,3 +288,24 @@ offset deck with the DACs left out took less than half the time, although
 the DACs only hold their bottom plates in reset. The sampling deck is at its
 floor of 12 instants a sign. The schedule check took 55 s for the shortened
 record and 22 to 32 s for each of the eight real-schedule runs.
+
+The offset and sampling decks now hold the DAC's reset-state load
+(benches/dac_reset_load.spice, the comparator testbench's load) in place of
+the DAC cell, which keeps its reset state through both decks; the figures of
+section 3 were made with the DAC cell. Both versions of each deck were run
+side by side on the run folder of ``signoff sim signoff/gruvic.toml model
+--corner typ``, sample 1, with the following results.
+
+=====================  =================  =================
+figure                 DAC cell           reset-state load
+=====================  =================  =================
+offset A, mV           -1.651             -1.590
+offset B, mV           -2.692             -2.664
+offset deck, CPU s     69                 26
+sampling deck, CPU s   89                 51
+=====================  =================  =================
+
+The offsets move by less than one search step (78 uV), and the two sampling
+fits differ by 0.055 mV rms over the sine for the straight sign and 0.049 mV
+for the crossed one, against their residuals of 0.005 mV; the largest
+change is in c4, 0.73 to 0.82 mV, a sampling instant about 3 ps later.
