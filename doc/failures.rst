@@ -341,3 +341,39 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - The top calls each channel's setup function before the first
        conversion; the model's tests check codes of known inputs.
 
+   * - The model bench's block simulations took about 2.5 CPU minutes of
+       every one of its 20 runs, most of it in the offset and sampling
+       decks.
+     - Both decks simulated the whole DAC cell (120 buffer and driver
+       transistors a channel, 257 units a side), which holds its reset
+       state through both.
+     - Both hold the DAC's reset-state load of the comparator testbench
+       (benches/dac_reset_load.spice). Side by side at typ, sample 1: the
+       offset deck 26 s against 69 s, the sampling deck 51 s against 89 s,
+       offsets within one search step and sampling fits within 0.055 mV
+       rms (Converter model parameters from blocks, section 5).
+   * - The agreement ramp at typ took 23 CPU minutes run alone
+       (``signoff sim signoff/gruvic.toml agreement --corner typ``), twice
+       the plan's share of about 11 minutes a corner.
+     - 85% of the time is the evaluation of the PSP devices (ngspice's
+       rusage over the first 600 ns: 24136 iterations for 5470 accepted
+       and 1387 rejected steps), and every rejected step is one of
+       truncation error. The extracted chopper's main switches and
+       cascodes come out as one device a finger (eight and four), 48 MOS
+       devices a chopper more than its schematic; the same 600 ns with
+       the schematic chopper in place of the extracted one took 20% less
+       time at the same iteration count.
+     - Tried on the first 600 ns, side by side, each a copy of the run
+       deck: the KLU solver was slower than Sparse 1.3 (stopped after
+       7 minutes against 4.4 for 700 ns); itl4 of 25 and 50 gave the same
+       iterations and steps; abstol 1e-10 with vntol 1e-5 was 3% faster;
+       the DAC's units grouped by weight, 6% faster (a diagnosis only: the
+       units are single instances for their mismatch). chgtol 1e-13 with
+       abstol 1e-10 and vntol 1e-5 took 40% fewer iterations and ran the
+       whole ramp in 858 s, but moved the 21st code from 159 to 158, so it
+       is not taken, by the rule above that a code moved by a looser
+       setting keeps the tighter one; chgtol 1e-13 alone stopped with
+       "timestep too small" 6.9 ns into the run. The fingers are the
+       design's and the extraction is signoff's, so the agreement and
+       converter decks keep their settings, and the CPU budget stands in
+       signoff/pending.
