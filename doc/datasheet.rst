@@ -222,15 +222,15 @@ circuit at typ.
 ==================================  =======  =======  =======  ======  ======
 Parameter                           Min      Typ      Max      Unit    Source
 ==================================  =======  =======  =======  ======  ======
-SNDR, 4.9 MHz at -1 dBFS,           48.74    48.90    49.00    dB      model
+SNDR, 4.9 MHz at -1 dBFS,           48.74    48.89    48.97    dB      model
 interleaved (at least 44)
-SNDR before calibration             40.5              48.4     dB      model
-fs/2 spur, 4.9 MHz sine, below      86.4              123.4    dB      model
+SNDR before calibration             40.1              47.7     dB      model
+fs/2 spur, 4.9 MHz sine, below      87.6              121.5    dB      model
 full scale (at least 60)
-fs/2 spur, dc input, worst of six   64.0              76.8     dB      model
+fs/2 spur, dc input, worst of six   64.3              77.7     dB      model
 levels, below full scale (at
 least 60)
-SNDR, single channel, 2.4 MHz at    47.42             48.01    dB      model
+SNDR, single channel, 2.4 MHz at    47.47             47.92    dB      model
 -1 dBFS (stretch, at least 46)
 Comparator noise, input-referred,   0.16     0.21     0.30     mV rms  .noise
 estimate                                                               estimate
@@ -302,7 +302,7 @@ DAC binary weight error, worst of            0.064             LSB     DAC schem
 --------
 
 Every figure of sections 7.1 to 7.3 and 9 comes from the clean CI run of
-7181b96 (``bash .ci/run``, which runs ``signoff run`` on every configuration
+8801be4 (``bash .ci/run``, which runs ``signoff run`` on every configuration
 in signoff/), except the comparator noise, which the model bench prints in
 the same run. The plots of the model come from its nominal run at typ in the
 same CI run (``make model-plots``). The crossed corners (``make crossed``)

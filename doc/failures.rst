@@ -377,3 +377,14 @@ its fix. Figures are from the schematic unless a line says otherwise.
        design's and the extraction is signoff's, so the agreement and
        converter decks keep their settings, and the CPU budget stands in
        signoff/pending.
+   * - The clean CI run of 8801be4 held to 2 cores took 166 minutes of
+       wall time (321 CPU minutes), against CI's 120 minutes; a run held
+       to the other 6 cores at the same time took 69 minutes (334 CPU
+       minutes). Both passed.
+     - The CPU time is over the plan's 200 minutes. The machine also ran
+       slower than for the run of 7181b96: unchanged benches took 1.25 to
+       1.7 times as long.
+     - The converter record's and the agreement bench's time-outs are 90
+       minutes, so that a run shared with the record's three segments on
+       2 cores ends; the agreement ramp at typ took 50 minutes of wall
+       time there. The item stands in signoff/pending with these figures.

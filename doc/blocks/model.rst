@@ -128,33 +128,34 @@ conversions.
 4. Results
 ==========
 
-The figures below come from the model bench in the clean CI run of 7181b96
+The figures below come from the model bench in the clean CI run of 8801be4
 (``signoff run signoff/gruvic.toml``), 5 mismatch samples at each corner,
 with the chopper, sampler and comparator extracted and the DAC schematic in
-the block simulations. Each cell gives the worst and the best of the five
+the block simulations, the offset and sampling decks holding the DAC's
+reset-state load. Each cell gives the worst and the best of the five
 samples.
 
 ==============================  =============  =============  =============  =============
 Figure                          typ            slow_cold      slow_hot       fast_hot
 ==============================  =============  =============  =============  =============
-sndr_db                         48.83 - 48.94  48.90 - 49.00  48.74 - 48.91  48.84 - 48.95
-sndr_uncalibrated_db            41.49 - 47.04  40.46 - 46.07  42.54 - 47.56  43.65 - 48.44
-spur_sine_below_fs_db           86.4 - 113.9   91.1 - 123.4   95.8 - 106.8   87.7 - 105.6
-spur_dc_below_fs_db             66.7 - 76.3    64.0 - 76.8    65.0 - 75.2    66.0 - 76.0
-sndr_single_db                  47.46 - 48.01  47.48 - 47.91  47.42 - 47.74  47.51 - 47.88
+sndr_db                         48.83 - 48.97  48.80 - 48.94  48.74 - 48.92  48.74 - 48.89
+sndr_uncalibrated_db            41.05 - 46.40  40.11 - 45.67  42.14 - 46.94  43.09 - 47.75
+spur_sine_below_fs_db           90.8 - 114.8   90.1 - 121.5   92.7 - 101.1   87.6 - 106.8
+spur_dc_below_fs_db             67.3 - 73.2    65.2 - 77.7    64.3 - 76.9    66.1 - 75.2
+sndr_single_db                  47.47 - 47.89  47.55 - 47.92  47.47 - 47.85  47.61 - 47.79
 comparator_noise_mv (estimate)  0.214 - 0.216  0.156 - 0.158  0.246 - 0.248  0.300 - 0.303
 ==============================  =============  =============  =============  =============
 
-The final offset estimates of the mid-scale dc record lie within -0.61 to
+The final offset estimates of the mid-scale dc record lie within -0.39 to
 +0.31 mV of the simulated offsets over all 40 channel runs; the difference is
 the dithered quantiser's error at the two chopped levels, which the notch
-cannot tell from an offset. The nominal circuit at typ gives 48.90 dB
+cannot tell from an offset. The nominal circuit at typ gives 48.89 dB
 (gruvic_model_check.toml), and with the planted DAC fault of that
 configuration, which wires half of weight 4's N-side capacitance to weight
 3's driver, the same run gives 22.6 dB.
 
 On the agreement bench's 32-sample ramp the model's codes differ from the
-transistors' by one in 15, 16, 6 and 6 conversions at typ, slow_cold,
+transistors' by one in 15, 17, 6 and 6 conversions at typ, slow_cold,
 slow_hot and fast_hot, and never by more. At typ and slow_cold the
 differences follow the input's sign, as a gain about 0.5% smaller in the
 model would give (fitted gain error 3.95% on transistors against 3.4% from

@@ -17,7 +17,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 7181b96 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 6 cores of this machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 8801be4 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 6 cores of this machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -28,10 +28,10 @@ The table gives the figures of the specification's rows, then of the project's o
 | converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 45.9 | | | | as above | met |
 | agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.786 | 0.743 | 0.856 | 0.732 | as above | met |
 | agreement.model_diff_lsb, model against transistors | at most 1 LSB | 1 | 1 | 1 | 1 | model and transistors | met |
-| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.83 | 48.90 | 48.74 | 48.84 | model | met |
-| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 66.7 | 64.0 | 65.0 | 66.0 | model | met |
-| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 86.4 | 91.1 | 95.8 | 87.7 | model | met |
-| model.sndr_single_db, 2.4 MHz, single channel (stretch) | at least 46 dB | 47.46 | 47.48 | 47.42 | 47.51 | model | met |
+| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.83 | 48.80 | 48.74 | 48.74 | model | met |
+| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 67.3 | 65.2 | 64.3 | 66.1 | model | met |
+| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 90.8 | 90.1 | 92.7 | 87.6 | model | met |
+| model.sndr_single_db, 2.4 MHz, single channel (stretch) | at least 46 dB | 47.47 | 47.55 | 47.47 | 47.61 | model | met |
 | logic.failures, self-checking bench around the model | 0 | 0 | | | | RTL in Verilator | met |
 | logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | RTL | met |
 | flow.worst_slack_ns, slow and fast corners with a 5% derate | at least 0 ns | 0.108 | | | | routed block, OpenRCX parasitics | met |
@@ -43,9 +43,9 @@ The table gives the figures of the specification's rows, then of the project's o
 | cdac.settle_error_lsb (project) | at most 0.1 LSB | 0.0003 | 0.016 | 0.0015 | 0.0006 | as above | met |
 | cdac.weight_error_lsb, worst of 10 samples (project) | at most 0.25 LSB | 0.064 | | | | as above | met |
 | sampler.device_voltage_v (project) | at most 1.65 V | 1.52 | 1.56 | 1.46 | 1.47 | chopper, sampler and comparator extracted | met |
-| model.sndr_db at typ, nominal circuit (project, `gruvic_model_check.toml`) | at least 44 dB | 48.90 | | | | model | met |
+| model.sndr_db at typ, nominal circuit (project, `gruvic_model_check.toml`) | at least 44 dB | 48.89 | | | | model | met |
 
-Further figures of the same runs: the converter's gain error is 4.0% at typ (1.539 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.60 LSB, and the 32-sample ramps give gain errors of 3.3 to 4.0% over the corners. The model's SNDR without the notch is 40.5 to 48.4 dB over the corners and samples, so calibration gains up to 8 dB; its final offset estimates lie within -0.61 to +0.31 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.049, 0.118, 0.094 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.7 dB. The agreement bench's model differs from the transistors by one code in 6 to 16 of 32 conversions, which follows a gain about 0.5% smaller in the model at typ and slow_cold. Every transistor row also holds at the eight crossed corners of `make crossed`, whose tables are in the block notes in `doc/blocks/`. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
+Further figures of the same runs: the converter's gain error is 4.0% at typ (1.539 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.60 LSB, and the 32-sample ramps give gain errors of 3.3 to 4.0% over the corners. The model's SNDR without the notch is 40.1 to 47.7 dB over the corners and samples, so calibration gains 1.1 to 8.7 dB; its final offset estimates lie within -0.39 to +0.31 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.049, 0.118, 0.094 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.7 dB. The agreement bench's model differs from the transistors by one code in 6 to 17 of 32 conversions, which follows a gain about 0.5% smaller in the model at typ and slow_cold. Every transistor row also holds at the eight crossed corners of `make crossed`, whose tables are in the block notes in `doc/blocks/`. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
 
 ![Codes of the converter record at typical, drawn cells extracted](doc/plots/converter_codes.png)
 
@@ -116,21 +116,29 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The clean CI run of 7181b96 (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME, held by taskset to 6 of this machine's 8 cores, so `-j 6`) took 50 minutes of wall time (3012 s) and 252 CPU minutes of user time and 1.6 of system time in all (`times` at the end of `.ci/run`). A second clean run of the same commit, held to the other 2 cores, ran at the same time. The table below gives each bench's time as `.ci/run` takes it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record, whose three segments run side by side. With six runs side by side, and the second CI run on the other cores, these times run ahead of the CPU time: they add up to 289 minutes against the 254 that `times` gives.
+Two clean CI runs of 8801be4 (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made at the same time on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). Both ended with exit code 0 and the verdicts of section 1.
+
+| run | wall time | CPU time (`times` at the end of `.ci/run`, user plus system) |
+|---|---|---|
+| held to 2 cores | 166 minutes (9979 s) | 321 minutes |
+| held to 6 cores | 69 minutes (4113 s) | 334 minutes |
+
+Both are over the plan's 200 CPU minutes with the model, and the run on 2 cores is over CI's 120 minutes: landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. The table below gives each bench's time in the run held to 2 cores, as `.ci/run` takes it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record. The converter record's three segments ran beside another bench on the two cores, so its time and that of the benches beside it run ahead of their CPU time; the table adds up to 402 minutes against the 321 that `times` gives.
 
 | configuration | bench | runs | time a run | time in all |
 |---|---|---|---|---|
-| gruvic | agreement | 4 | 25 min | 99.7 min |
-| gruvic | converter | 1, as 3 segments side by side | 22 min a segment | 64.7 min |
-| gruvic | model | 20 (5 samples at 4 corners) | 3.0 min | 59.4 min |
-| gruvic | comparator | 120 (30 samples at 4 corners) | 13 s | 25.8 min |
-| gruvic | sampler | 4 | 4.1 min | 16.3 min |
-| gruvic | cdac | 14 (4 corners and 10 samples) | 48 s | 11.1 min |
-| gruvic | flow | 1 | 3.7 min | 3.7 min |
-| gruvic | logic, and the faults (cdac at 4 corners, three in the logic) | | | 2.5 min |
-| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 90 s | 4.5 min |
-| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 16 s | 0.8 min |
-| gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 3 | 2 s | under 1 min |
-| gruvic_model_check | model at typ, and its planted DAC fault | 2 | 2.7 and 2.0 min | 4.7 min |
+| gruvic | agreement | 4 | 33 min | 131.4 min |
+| gruvic | converter | 1, as 3 segments side by side | 46 min a segment | 138.5 min |
+| gruvic | model | 20 (5 samples at 4 corners) | 2.2 min | 43.6 min |
+| gruvic | comparator | 120 (30 samples at 4 corners), each a simulation and its decision-time step | 21 s | 42.0 min |
+| gruvic | sampler | 4 | 4.0 min | 16.0 min |
+| gruvic | cdac | 14 (4 corners and 10 samples) | 58 s | 13.5 min |
+| gruvic | flow | 1 | 5.9 min | 5.9 min |
+| gruvic | logic | 1 | 24 s | 0.4 min |
+| gruvic | the faults (cdac at 4 corners, three in the logic) | 4 | | 3.2 min |
+| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 2.0 min | 6.0 min |
+| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 40 s | 2.0 min |
+| gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 6 | 4 s | 0.4 min |
+| gruvic_model_check | model at typ, and its planted DAC fault | 2 | 2.1 and 2.0 min | 4.1 min |
 
-This is over the plan's 200 CPU minutes with the model, and the item stands in `signoff/pending`. Against the run of ab49769 (196 CPU minutes before the model), the comparator bench went from 59 to 26 minutes with the DAC's reset-state load, and the converter record lost its second ramp segment; the model bench, the agreement bench's block simulations and model half, the logic bench and the flow added about 85. The time a run depends on the load: the agreement ramp took 11 minutes a corner with four runs side by side in the run of ab49769's session, and 25 here. The run held to 2 cores, slowed by the 6-core run beside it for its first 50 minutes, failed: its agreement run at typ, which shared the two cores with the converter record's three segments, had not finished within the bench's 30 minutes, and `signoff run` on `signoff/gruvic.toml` stopped .ci/run after 7025 s (117 minutes) with SIGNOFF FAIL for that reason alone (every other row held and the four faults were caught), before the other configurations ran. The agreement bench's time-out is now 60 minutes; that change was not run again, so landing within 120 minutes on 2 cores is not shown.
+The machine ran slower than in the clean CI run of 7181b96 (254 CPU minutes held to 6 cores): the comparator bench, unchanged, took 21 s a sample here against 13 s there, and in the run held to 6 cores the agreement and converter benches, unchanged, took 1.38 and 1.39 times their time there. The model bench is the one that changed: its offset and sampling decks hold the DAC's reset-state load instead of the DAC cell, which took the two decks from 69 and 89 s to 26 and 51 s side by side at typ, and the bench from 59 minutes (7181b96) to 44 to 56 minutes here on the slower machine. The largest shares are the transistor simulations of the whole converter, the agreement ramp at four corners and the converter record, at about 6 CPU minutes a simulated microsecond, 85% of it in the PSP devices; the attempts to cut them, and why each was or was not taken, are in `doc/failures.rst`.
