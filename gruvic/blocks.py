@@ -29,9 +29,9 @@ the DITHER0 and DITHER1 steps, positive for a rise; cp_ratio_pct is
 
 Sampling error (sampling): channel A's input resistors, chopper and sampler
 into the DAC's reset-state load and the comparator, on a 4.8993 MHz, -1 dBFS
-differential sine from 25 ohm a side. x is the source's differential voltage at the
-nominal sampling instant (TRACK's driver at half supply, falling), xdot its
-derivative, and y the top plates' difference 8 ns later. With s = +1 for the
+differential sine from 25 ohm a side. x is the source's differential voltage
+at the nominal sampling instant (TRACK's driver at half supply, falling), xdot
+its derivative, and y the top plates' difference 8 ns later. With s = +1 for the
 straight chopper and -1 for the crossed one, e = y - s*x in mV is fitted for
 each sign as c0 + c1*u + c2*u^2 + c3*u^3 + c4*r + c5*u*r, with u = x/0.8 V
 and r = xdot/(2*pi*4.8993 MHz*0.8 V).
