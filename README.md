@@ -122,6 +122,7 @@ Two clean CI runs of 8801be4 (`bash .ci/run` in a fresh clone beside `../shared`
 |---|---|---|
 | held to 2 cores | 166 minutes (9979 s) | 321 minutes |
 | held to 6 cores | 69 minutes (4113 s) | 334 minutes |
+| e962cb2 (the same benches, a docstring and these notes after), all 8 cores, alone | 50 minutes (3023 s) | 315 minutes |
 
 Both are over the plan's 200 CPU minutes with the model, and the run on 2 cores is over CI's 120 minutes: landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. The table below gives each bench's time in the run held to 2 cores, as `.ci/run` takes it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record. The converter record's three segments ran beside another bench on the two cores, so its time and that of the benches beside it run ahead of their CPU time; the table adds up to 402 minutes against the 321 that `times` gives.
 
