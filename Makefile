@@ -14,7 +14,7 @@ MODEL_SV := rtl/gruvic_sequence_pkg.sv $(wildcard model/gruvic_model_*.sv) model
 MODEL   := build/model/gruvic_model
 STAMP   := build/python.stamp
 
-.PHONY: all cosim model layout lint test converter crossed reference signoff logic logic-reset logic-bench flow flow-picture pictures model-plots clean
+.PHONY: all cosim model layout lint test converter crossed reference settings signoff logic logic-reset logic-bench flow flow-picture pictures model-plots clean
 
 all: cosim model
 
@@ -109,7 +109,15 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	flock build/gds/.pcells $(KLAYOUT_PYTHON) layout/$*.py $@
 
-layout: $(GDS)
+# The chopper and the sampler are simulated from Magic's extraction with the
+# fingers of each device joined, which their configurations name.
+JOINED := $(patsubst %,build/merged/gruvic_%.spice,chopper sampler)
+
+build/merged/%.spice: build/gds/%.gds gruvic/fingers.py
+	$(SIGNOFF) extract -D joined= signoff/$*.toml $* --to build/merged/magic
+	$(PYTHON) -m gruvic.fingers build/merged/magic/$*.spice $@
+
+layout: $(GDS) $(JOINED)
 
 # Pictures of the drawn cells for the documents, committed under doc/plots.
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
@@ -171,6 +179,21 @@ reference: layout
 	      build/reference/reference.log; } > build/reference/sweep.md
 	cp $(REFERENCE_OUT)/table.md $(REFERENCE_OUT)/values.csv build/reference/
 	cat build/reference/sweep.md
+
+# Simulator settings of the whole-converter decks, outside CI: the 32-sample
+# ramp at typ and slow_cold with the reference setting and each candidate
+# side by side. The log and value table are kept in build/settings.
+SETTINGS_OUT := build/signoff/gruvic_settings.sim.settings/spec
+
+settings: $(STAMP) $(COSIM) layout
+	mkdir -p build/settings
+	$(SIGNOFF) sim signoff/settings/gruvic_settings.toml settings --corner typ,slow_cold -j 2 \
+	    > build/settings/settings.log 2>&1; \
+	status=$$?; cat build/settings/settings.log; \
+	for corner in typ slow_cold; do \
+	    grep -q "^settings $$corner: " build/settings/settings.log || { echo "no figures at $$corner (exit $$status)"; exit 1; }; \
+	done
+	cp $(SETTINGS_OUT)/table.md $(SETTINGS_OUT)/values.csv build/settings/
 
 signoff: $(STAMP) $(COSIM) layout
 	$(SIGNOFF) run signoff/gruvic.toml -j $(JOBS)

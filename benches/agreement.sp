@@ -22,9 +22,9 @@ vmode  mode_src 0  0
 *------------------------------------------------------------------------------
 * ngspice cuts trtol to 1 around XSPICE devices; the bridges' edges are
 * breakpoints already, so trtol is kept at 7 to halve the run time.
-* Trapezoidal integration at reltol 1e-4 gave the same codes as Gear at
-* 1e-4 and 1e-5 on the 32-sample ramp, in 60% of Gear's time at 1e-4.
-.option interp xtrtol=7 reltol=1e-4 method=trap
+* Against Gear at reltol 1e-5, this setting moved no decision voltage of the
+* 32-sample ramp by more than 0.0021 LSB at typ and slow_cold (make settings).
+.option interp xtrtol=7 reltol=1e-4 method=trap abstol=1e-10 vntol=1e-5
 .tran 1n {stop} uic
 .save v(stim)
 

@@ -17,7 +17,7 @@
 .param ramp_start=250n  ramp_stop=3450n  ramp_peak=0.72
 .param sine_start=3450n sine_freq=4.6875meg sine_peak=0.70
 .param hold_start=6700n hold_level=0.2
-.param single_on=6900n  single_off=8300n
+.param single_on=6900n  single_off=7500n
 .param skip=0 stop=3600n
 
 bstim  stim  0  v = time+skip < ramp_start ? -ramp_peak
@@ -46,9 +46,9 @@ rqref  qref  0  1e15
 *------------------------------------------------------------------------------
 * ngspice cuts trtol to 1 around XSPICE devices; the bridges' edges are
 * breakpoints already, so trtol is kept at 7 to halve the run time.
-* Trapezoidal integration at reltol 1e-4 gave the same codes as Gear at
-* 1e-4 and 1e-5 on the 32-sample ramp, in 60% of Gear's time at 1e-4.
-.option interp xtrtol=7 reltol=1e-4 method=trap
+* Against Gear at reltol 1e-5, this setting moved no decision voltage of the
+* 32-sample ramp by more than 0.0021 LSB at typ and slow_cold (make settings).
+.option interp xtrtol=7 reltol=1e-4 method=trap abstol=1e-10 vntol=1e-5
 .tran 1n {stop} uic
 .save v(stim) v(qdd) v(qref) v(vdda_src) v(vref_src)
 
@@ -71,14 +71,18 @@ eprvcd d_clk a21 b21 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_mode > 
 
 * supply power over 10 whole interleaved frames, 1 to 3 us
 * Done here, because .meas lines that read the charge made ngspice run the
-* whole transient a second time.
-meas tran supply_level    find v(vdda_src) at=1u
-meas tran reference_level find v(vref_src) at=1u
-meas tran qdd_from  find v(qdd)  at=1u
-meas tran qdd_to    find v(qdd)  at=3u
-meas tran qref_from find v(qref) at=1u
-meas tran qref_to   find v(qref) at=3u
-let power_uw = -1e-3*(supply_level*(qdd_to - qdd_from) + reference_level*(qref_to - qref_from))/2e-6
-echo "power_uw = $&power_uw"
+* whole transient a second time. The mode segment ends before 3 us and
+* prints no power.
+let run_end = time[length(time) - 1]
+if run_end >= 3u
+  meas tran supply_level    find v(vdda_src) at=1u
+  meas tran reference_level find v(vref_src) at=1u
+  meas tran qdd_from  find v(qdd)  at=1u
+  meas tran qdd_to    find v(qdd)  at=3u
+  meas tran qref_from find v(qref) at=1u
+  meas tran qref_to   find v(qref) at=3u
+  let power_uw = -1e-3*(supply_level*(qdd_to - qdd_from) + reference_level*(qref_to - qref_from))/2e-6
+  echo "power_uw = $&power_uw"
+end
 .endc
 .end

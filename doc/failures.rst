@@ -388,3 +388,24 @@ its fix. Figures are from the schematic unless a line says otherwise.
        minutes, so that a run shared with the record's three segments on
        2 cores ends; the agreement ramp at typ took 50 minutes of wall
        time there. The item stands in signoff/pending with these figures.
+   * - The model bench's 20 runs took about 40 CPU minutes, most of it in
+       the block simulations of each run.
+     - The decks spend their time at the switching edges of the sampler,
+       the comparator and the DAC drivers, not between them.
+     - Tried on the run folders of the model bench, each deck against its
+       committed form, and not taken: the sampling deck with 10 ns instead
+       of 20 ns of hold a conversion took 50.3 s of CPU against 47.7 s at
+       typ, sample 1, and its fit for the straight sign moved by 0.053 mV
+       rms over the sine; the DAC step deck with its controls 14 ns apart
+       instead of 20 ns took 21.4 s against 28.0 s at typ, sample 1, but
+       24.8 s against 26.3 s at slow_cold, where the weights moved by up to
+       0.005 LSB (weight 4 of channel A, 15.5153 to 15.5202 LSB) because the
+       steps had not settled. The sampling deck is at its floor of 12
+       instants a sign, and the offset deck's nine steps resolve 0.08 mV.
+       The bench is unchanged.
+   * - With the MODE segment of the converter record cut from 3.1 us to
+       2.0 us, the record stopped with "segment mode: Error" at typ.
+     - Every segment measured the supply charge from 1 us to 3 us, and the
+       shorter segment ends before 3 us.
+     - Only a segment that reaches 3 us measures and prints the power;
+       the record takes the power from its ramp segment as before.

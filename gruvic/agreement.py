@@ -11,7 +11,6 @@ levels and its input at each sampling instant. Prints the ramp's figures and
 model_diff_lsb, the largest code difference. Exits non-zero when a run fails.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -61,13 +60,10 @@ def compare(executable, params, folder, place):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
     try:
-        deck = argv[0]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except (IndexError, KeyError) as error:
-        print(f"error: needs the deck and signoff's environment ({error})", file=sys.stderr)
+        deck, folder, header, netlist = record.arguments(sys.argv[1:] if argv is None else argv)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     if not model.EXECUTABLE.exists():
         print(f"error: {model.EXECUTABLE} is not built (make model)", file=sys.stderr)

@@ -21,7 +21,7 @@ from . import codes, converter
 # name, record time skipped, length simulated
 # Each segment starts from reset, and a channel's first conversion after
 # reset is never valid, so each overlaps the one before by 300 to 400 ns.
-SEGMENTS = [("ramp", 0.0, 3600e-9), ("sine", 3200e-9, 3600e-9), ("mode", 6500e-9, 3100e-9)]
+SEGMENTS = [("ramp", 0.0, 3600e-9), ("sine", 3200e-9, 3600e-9), ("mode", 6500e-9, 2000e-9)]
 POWERED = ("ramp",)
 ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|"
                     r"cannot open shared library|failed to load|^\S+\s*=\s*failed\s*$")
@@ -97,14 +97,20 @@ def power(folder):
     return values[0]
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def arguments(argv):
+    """The deck named on the command line, and the run folder, corner header
+    and cells' netlist that signoff gives a command bench."""
     try:
-        deck = argv[0]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        return argv[0], Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except (IndexError, KeyError) as error:
-        print(f"error: needs the deck and signoff's environment ({error})", file=sys.stderr)
+        raise ValueError(f"needs the deck and signoff's environment ({error})") from None
+
+
+def main(argv=None):
+    try:
+        deck, folder, header, netlist = arguments(sys.argv[1:] if argv is None else argv)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         failures = run(deck, folder, Path.cwd(), header, netlist)

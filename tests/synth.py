@@ -121,8 +121,8 @@ def converter_run(**options):
             return sine_peak * math.sin(2 * math.pi * windows["sine_freq"] * (time - windows["sine_start"]))
         return windows["hold_level"]
 
-    single = options.pop("single", (6900e-9, 8300e-9))
-    run = Run(source, windows, 9600e-9)
+    single = options.pop("single", (6900e-9, 7500e-9))
+    run = Run(source, windows, 8500e-9)
     run.modes = [(single[0], 1), (single[1], 0)]
     run.convert(single=single, **options)
     return run

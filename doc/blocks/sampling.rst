@@ -229,6 +229,32 @@ pairs. Its extraction put 8 fF from the P boost capacitor to TOPN and 7 fF
 from the P top-PMOS gate to TOPP, and the cell bench showed a 5 mV
 differential offset. The mirrored routing brought the offset to 0.4 mV.
 
+Every bench simulates the chopper and the sampler from Magic's extraction with
+the fingers of each device joined, which ``make layout`` writes to
+``build/merged/`` with ``gruvic/fingers.py``. Fingers of one model and length
+that share their gate, bulk and pair of source and drain nets become one
+device with ng fingers, their widths, junction areas and perimeters summed,
+and every wiring capacitance stays as extracted. The chopper's 150 extracted
+MOS devices become 98 and the sampler's 40 become 38, the device counts of
+their schematics, and each main switch is then the schematic's w = 44 um,
+ng = 8 device with the same junction areas. Both configurations name that
+netlist (``extracted``), and signoff checks that it matches the schematic and
+holds Magic's capacitance before any bench runs it. The comparator keeps its
+extracted netlist as it is, because each unit of its common centroids takes
+its own mismatch draw.
+
+The joined device and its eight single-finger copies carry the same dc
+current to the last printed digit (one main switch at 0.7 V source and 1.9 V
+gate, at ss and -40 C and at tt and 27 C, ``op`` in ngspice), so the two
+netlists differ only in the charge terms that the model derives for one
+device of eight fingers. The chopper's cell bench at typ gave a worst
+tracking time constant of 34.11 ps with the joined netlist against 35.52 ps
+with Magic's (``signoff sim`` of ``chopper_cell`` on both netlists, one after
+the other). A joined device also takes one mismatch draw where Magic's
+fingers took eight, and every instance after it in the netlist draws from a
+shifted sequence, so a mismatch sample of the converter is a new draw of the
+same statistics.
+
 ``signoff run signoff/gruvic_sampler.toml`` passes DRC (0), LVS (match) and the
 cell row. Its bench ``benches/sampler_cell.sp`` drives three extracted
 samplers at +FS, mid-scale and -FS through 105 ohm and 60 fF a side into the

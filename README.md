@@ -92,7 +92,7 @@ Two commands do all set-up and work, from the project's root:
 | `make converter` | main job: builds the control logic for ngspice and the drawn cells, runs the whole converter on transistors at typical (32-sample ramp, 32-sample 4.69 MHz sine, MODE change), prints its figures and plots its codes to `build/converter_codes.png`. It fails only when the run gives no figures; rows are judged by `signoff run` |
 | `make test` | lints the RTL and the model, builds the model, and runs the measurement code's and the model's tests (`pytest`) |
 
-`make signoff` runs `signoff run signoff/gruvic.toml`, and CI runs every configuration in `signoff/` whole through `.ci/run`. `make model` builds the converter model with Verilator into `build/model/`, and `make model-plots` redraws the model's plots in `doc/plots/` from the parameters of one model run. `make logic` runs the reset test in Icarus and the self-checking bench of the control logic around the model in Verilator. `make flow` places and routes the control logic with the kit's stock OpenROAD flow in `build/flow`, times it at the slow and fast corners and prints `worst_slack_ns` and `route_violations`; `make flow-picture` then redraws `doc/plots/gruvic_control_routed.png`, and `make pictures` the drawn cells' pictures. `make layout` builds the drawn cells' GDS into `build/gds/`, and `make crossed` runs the sampler, DAC and comparator benches once at the eight crossed corners of `signoff/crossed/gruvic_crossed.toml`, outside CI. `make reference` runs the VREF network sweep of `signoff/reference/gruvic_reference.toml` at typ and slow_cold, also outside CI, and writes its table to `build/reference/`. The reference input that the IP needs is given in `doc/blocks/reference.rst`.
+`make signoff` runs `signoff run signoff/gruvic.toml`, and CI runs every configuration in `signoff/` whole through `.ci/run`. `make model` builds the converter model with Verilator into `build/model/`, and `make model-plots` redraws the model's plots in `doc/plots/` from the parameters of one model run. `make logic` runs the reset test in Icarus and the self-checking bench of the control logic around the model in Verilator. `make flow` places and routes the control logic with the kit's stock OpenROAD flow in `build/flow`, times it at the slow and fast corners and prints `worst_slack_ns` and `route_violations`; `make flow-picture` then redraws `doc/plots/gruvic_control_routed.png`, and `make pictures` the drawn cells' pictures. `make layout` builds the drawn cells' GDS into `build/gds/` and the chopper's and sampler's netlists with joined fingers into `build/merged/`. `make settings` runs the simulator settings study of the whole-converter decks at typ and slow_cold, outside CI, and keeps its log and table in `build/settings/`. `make crossed` runs the sampler, DAC and comparator benches once at the eight crossed corners of `signoff/crossed/gruvic_crossed.toml`, outside CI. `make reference` runs the VREF network sweep of `signoff/reference/gruvic_reference.toml` at typ and slow_cold, also outside CI, and writes its table to `build/reference/`. The reference input that the IP needs is given in `doc/blocks/reference.rst`.
 
 ### 2.1 Tools
 
@@ -108,10 +108,10 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 | `model/` | the converter model, one module a file: channel, notch, sequences, noise source and the top that converts records |
 | `flow/` | the control logic's settings, constraints, tracks and timing script for the stock OpenROAD flow, and `run`, which runs it |
 | `benches/` | ngspice decks, and the shim that packs the logic into vectors for d_cosim |
-| `gruvic/` | measurement code: VCD reader, code check, decision time, record runner, block simulations of the model, model runner, spectrum, agreement, plots, flow figures |
+| `gruvic/` | measurement code: VCD reader, code check, decision time, record runner, block simulations of the model, model runner, spectrum, agreement, simulator settings study, plots, flow figures, and the finger joining of extracted netlists |
 | `tb/` | reset test of the logic in Icarus, and its self-checking bench around the model |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
-| `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, one configuration a drawn cell, `gruvic_model_check.toml` with the model at typical and its planted DAC fault, `pending`, `crossed/` with the crossed corners, and `reference/` with the VREF network sweep |
+| `signoff/` | `gruvic.toml`, the locked `gruvic.limits.toml`, one configuration a drawn cell, `gruvic_model_check.toml` with the model at typical and its planted DAC fault, `pending`, `crossed/` with the crossed corners, `reference/` with the VREF network sweep, and `settings/` with the simulator settings study |
 | `doc/` | the datasheet, block notes, the design review table, the failure log and the plots |
 
 ## 4. Run time
