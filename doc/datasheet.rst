@@ -222,15 +222,15 @@ circuit at typ.
 ==================================  =======  =======  =======  ======  ======
 Parameter                           Min      Typ      Max      Unit    Source
 ==================================  =======  =======  =======  ======  ======
-SNDR, 4.9 MHz at -1 dBFS,           48.74    48.89    48.97    dB      model
+SNDR, 4.9 MHz at -1 dBFS,           48.66    48.89    48.99    dB      model
 interleaved (at least 44)
-SNDR before calibration             40.1              47.7     dB      model
-fs/2 spur, 4.9 MHz sine, below      87.6              121.5    dB      model
+SNDR before calibration             40.3              48.3     dB      model
+fs/2 spur, 4.9 MHz sine, below      89.5              106.7    dB      model
 full scale (at least 60)
-fs/2 spur, dc input, worst of six   64.3              77.7     dB      model
+fs/2 spur, dc input, worst of six   63.1              79.8     dB      model
 levels, below full scale (at
 least 60)
-SNDR, single channel, 2.4 MHz at    47.47             47.92    dB      model
+SNDR, single channel, 2.4 MHz at    47.40             47.93    dB      model
 -1 dBFS (stretch, at least 46)
 Comparator noise, input-referred,   0.16     0.21     0.30     mV rms  .noise
 estimate                                                               estimate
@@ -285,16 +285,16 @@ Parameter                           Min      Typ      Max      Unit    Source
 ==================================  =======  =======  =======  ======  =============
 Comparator decision time at 3 mV    0.42     0.60     1.02     ns      extracted
 beyond the offset (at most 3)
-Comparator offset, sigma (at most   2.86     2.94     3.28     mV      extracted
+Comparator offset, sigma (at most   2.83     2.91     3.24     mV      extracted
 6)
-Held value error after the          0.15     0.23     0.33     mV      extracted
+Held value error after the          0.53     0.60     0.68     mV      extracted
 sampling edge, full-scale step
 with a chop reversal (at most 3)
 Device voltage, worst of chopper    1.46     1.52     1.56     V       extracted
 and sampler (at most 1.65)
-C_P/C_T of the DAC (at most 4)      3.16     3.38     3.64     %       DAC schematic
+C_P/C_T of the DAC (at most 4)      3.11     3.33     3.59     %       DAC schematic
 DAC step error 5 ns after an edge   0.0003            0.016    LSB     DAC schematic
-DAC binary weight error, worst of            0.064             LSB     DAC schematic
+DAC binary weight error, worst of            0.038             LSB     DAC schematic
 10 samples at typ
 ==================================  =======  =======  =======  ======  =============
 
@@ -302,12 +302,15 @@ DAC binary weight error, worst of            0.064             LSB     DAC schem
 --------
 
 Every figure of sections 7.1 to 7.3 and 9 comes from the clean CI run of
-8801be4 (``bash .ci/run``, which runs ``signoff run`` on every configuration
+005011e (``bash .ci/run``, which runs ``signoff run`` on every configuration
 in signoff/), except the comparator noise, which the model bench prints in
-the same run. The plots of the model come from its nominal run at typ in the
-same CI run (``make model-plots``). The crossed corners (``make crossed``)
-were run once in an earlier revision of the cells and benches, and their
-tables are in the block notes.
+the same run. The chopper and the sampler are simulated there from their
+extractions with the fingers of each device joined, as in their schematics.
+The plots of the model come from its nominal run at typ in the clean CI run
+of 8801be4 (``make model-plots``), on Magic's per-finger netlists, and were
+not redrawn. The crossed corners (``make crossed``) were run once in an
+earlier revision of the cells and benches, and their tables are in the
+block notes.
 
 8. Reference Input
 ==================
@@ -354,7 +357,7 @@ over ten frames. The area is listed by block.
 ==================================  ===========  ==================================
 Item                                Value        Source
 ==================================  ===========  ==================================
-VDDA plus VREF power, interleaved,  45.9 uW      converter bench, extracted cells
+VDDA plus VREF power, interleaved,  45.2 uW      converter bench, extracted cells
 typ (at most 120)
 gruvic_chopper, a channel           12435 um2    drawn cell
 gruvic_sampler, a channel           5528 um2     drawn cell
@@ -383,10 +386,10 @@ run, are given below.
 ==================  ==========  ==========  ========================  =====  =========  ========
 Cell                Area, um2   DRC, LVS    Own row                   typ    slow_cold  fast_hot
 ==================  ==========  ==========  ========================  =====  =========  ========
-gruvic_chopper      12435       0, match    tracking time constant    35.5   56.1       30.6
+gruvic_chopper      12435       0, match    tracking time constant    34.1   52.5       29.8
                                             into 1.64 pF, ps (at
                                             most 80)
-gruvic_sampler      5528        0, match    held error, mV (at most   0.245  0.316      0.174
+gruvic_sampler      5528        0, match    held error, mV (at most   0.602  0.657      0.576
                                             3)
 gruvic_comparator   567         0, match    decision time at 3 mV     0.579  0.976      0.432
                                             with its loads, ns (at

@@ -193,10 +193,13 @@ that covers it. A finding whose covering test is not built yet says so.
      - moderate
      - both decks run at reltol 1e-4 with trapezoidal integration, which
        gave the same 32 codes as Gear at 1e-4 and at 1e-5, in 60% of the
-       time of Gear at 1e-4
+       time of Gear at 1e-4; abstol 1e-10 and vntol 1e-5 were added once
+       the settings were judged on the decision voltages
      - agreement deck at typ run once outside CI at Gear 1e-3, Gear 1e-4,
-       Gear 1e-5 and trapezoidal 1e-4, codes compared one by one
-       (doc/failures.rst); the trapezoidal deck at all four corners
+       Gear 1e-5 and trapezoidal 1e-4, codes compared one by one; the
+       settings study (make settings), every decision voltage of the ramp
+       at typ and slow_cold against Gear at 1e-5 (doc/failures.rst,
+       section 2); the deck at all four corners in CI
    * - V7
      - the sampler bench's R_in was 4 x 27.3 um of rsil where the channel
        has 2 x 13 um, and it left out the shared input wire and the other

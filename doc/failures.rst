@@ -409,3 +409,98 @@ its fix. Figures are from the schematic unless a line says otherwise.
        shorter segment ends before 3 us.
      - Only a segment that reaches 3 us measures and prints the power;
        the record takes the power from its ramp segment as before.
+   * - In the settings study of section 2, the comparator's decision went
+       against the sign of the held residue at 10 of 224 decisions of the
+       reference run at typ and at 12 of 224 at slow_cold (the first seven
+       decisions of each conversion, where the DAC step after the decision
+       shows it), every one with a residue within 3.3 mV (0.53 LSB) of zero
+       and most at the seventh decision.
+     - The differential top-plate voltage swings by a median of 7.6 mV in
+       the first nanosecond after CCLK rises (largest 47 mV), and on a
+       residue of 3.07 mV it rings through zero twice before the latch
+       resolves (typ, channel A, seventh decision of the conversion
+       sampled at 2326 ns, reference run). The input pair's kickback onto
+       the top plates, not the held residue alone, then sets the decision.
+     - Not mended in this work. Every row is met with it (code error at
+       most 0.86 LSB), but it costs up to about half an LSB on a decision
+       near a threshold, and it keeps the faster simulator settings out
+       (section 2). A clocked isolation of the input pair or a
+       preamplifier is the usual remedy; either changes the comparator's
+       cell, layout and rows.
+   * - Magic extracts the chopper's eight-finger switches as one device a
+       finger, 150 MOS devices against 98 in its schematic, and the
+       whole-converter runs spent their time in device evaluation.
+     - One PSP instance is evaluated for each finger.
+     - The chopper and the sampler are simulated from Magic's netlist
+       with the fingers of each device joined (gruvic/fingers.py, 98 and
+       38 devices, the schematic's counts), which their configurations
+       name and signoff checks against the schematic. The first 600 ns of
+       the agreement ramp at typ, the two netlists side by side, took
+       188.8 s of CPU against 214.8 s (12% less) for 24316 against 24136
+       iterations.
+   * - With the joined-finger netlists the sampler bench's held error
+       rose from 0.23, 0.33, 0.32 and 0.15 mV to 0.60, 0.68, 0.66 and
+       0.53 mV at typ, slow_cold, slow_hot and fast_hot, and the sampler
+       cell's own row from 0.25 to 0.60 mV at typ (clean CI run of 005011e
+       held to 6 cores, against that of 8801be4).
+     - The held error's gain term grew from 0.019% to 0.064% at typ, while
+       its offset stayed at -0.09 mV, so the signal-dependent charge of
+       the two-finger main switch is no longer cancelled as well by the
+       5.6 fF cross-coupled capacitors, which were sized on Magic's
+       single-finger devices. The joined device is the schematic's
+       (w = 8 um, ng = 2, the same junction areas) and the wiring is
+       Magic's in both netlists, so the change lies in the model's charge
+       of one two-finger device against two single-finger devices.
+     - Not mended in this work: every row holds with at least 2.3 mV to
+       spare against 3 mV. Sizing the cancellation capacitors again on the
+       joined netlist is the next step for the sampler.
+
+2. Simulator Settings of the Whole-Converter Decks
+==================================================
+
+The agreement and converter decks run one setting, chosen by the study
+below (``make settings``, run once on the decks and netlists of commit
+005011e, with the drawn chopper and sampler from their joined-finger
+netlists). It runs the agreement bench's 32-sample ramp at typ and
+slow_cold with a reference setting, Gear integration at reltol 1e-5, and
+with each candidate, side by side. Each run's differential top-plate voltage
+of each channel is read at the start of every rising CCLK edge at the
+comparator (10% of VDDD), before the comparator's kickback moves it. For
+each of the 32 ramp conversions the voltages are compared up to the first
+decision that the two runs take differently, which shows in the direction
+of the DAC step after it, or for the last decision in the code. A setting
+passes when every compared voltage lies within 0.05 LSB (0.31 mV) of the
+reference and each code that differs has, at that decision, a reference
+voltage within 0.31 mV of zero. Every run leaves out the deck's interp
+option, which only thins what is written. The comparison was rerun on the
+same run folders with ``python3 -m gruvic.settings --judge`` once its
+reading of the decisions was corrected (first from the sign of the voltages,
+which a decision against the residue's sign breaks, and over all 34
+conversions including the two before the ramp).
+
+The following table gives the result. The twelve runs shared the eight cores
+of the machine with other work, so the CPU seconds are comparable with each
+other only.
+
+===============================================  ===========  ===========  ======  ======  ======
+setting (``.option``, with xtrtol=7)             worst, typ   worst, cold  codes   CPU,    CPU,
+                                                 (LSB)        (LSB)                typ s   cold s
+===============================================  ===========  ===========  ======  ======  ======
+reltol=1e-5 method=gear (reference)              -            -            -       2845    3083
+reltol=1e-4 method=trap (the former setting)     0.0013       0.0019       0, 0    1267    1312
+reltol=1e-4 method=trap abstol=1e-10 vntol=1e-5  0.0014       0.0020       0, 0    1221    1271
+as above with chgtol=1e-13                       0.0272       0.0360       1, 1    788     789
+reltol=2e-4 method=trap                          0.0018       0.0049       0, 1    1091    1106
+reltol=2e-4 method=trap, abstol, vntol, chgtol   0.0435       0.0741       32, 2   723     722
+===============================================  ===========  ===========  ======  ======  ======
+
+The codes column gives the codes that differ from the reference at typ and
+at slow_cold. None of them is explained. With chgtol, code 159 of channel A
+became 158 at typ (last decision, residue 3.07 mV) and at slow_cold code 69
+became 70 (seventh decision, residue -3.19 mV), and reltol 2e-4 moved the
+same code at slow_cold. The voltages before those decisions agree within
+0.1 mV, so these are decisions that the comparator's kickback leaves
+undecided (section 1). The setting with abstol and vntol passes at both
+corners and is the fastest that does, 3 to 4% faster than the former one,
+so both decks now use it. The 38% that chgtol saves stays out of reach while
+a decision 3 mV from zero can go either way.

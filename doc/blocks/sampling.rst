@@ -261,8 +261,10 @@ samplers at +FS, mid-scale and -FS through 105 ohm and 60 fF a side into the
 DAC and comparator, and reads the held value 8 ns after the sampling edge of
 the second conversion.
 
-The cell row gives the following figures, from the extracted sampler with the
-schematic DAC and the extracted comparator.
+The cell row gave the following figures when the sampler was drawn (commit
+a249931), from Magic's extraction of the sampler with the schematic DAC and
+the extracted comparator. With the fingers joined, the clean CI run of 005011e gave 0.60,
+0.66 and 0.58 mV (section 4 and the failure log).
 
 =========  =============  ===================
 corner     held_error_mv  held_gain_error_pct
@@ -300,10 +302,15 @@ The tracking time constant is taken as the lag of the top plate behind a
 direction of all four chopper paths. The spread is the largest difference
 within one path.
 
-Every figure below comes from the sampler bench with the chopper, the
-sampler and the comparator extracted and the DAC schematic: the four locked
-corners from the CI run of ``signoff run signoff/gruvic.toml``, and the
-eight crossed ones from ``make crossed``. Each run took about 1.5 to 3.5
+Every figure below comes from the sampler bench with Magic's extractions of
+the chopper, the sampler and the comparator and the DAC schematic: the four
+locked corners from the clean CI run of 915b103, and the eight crossed ones
+from ``make crossed``. With the chopper and sampler fingers joined, the clean
+CI run of 005011e gave held errors of 0.60, 0.68, 0.66 and 0.53 mV, gain
+errors of 0.064, 0.076, 0.074 and 0.052%, spreads of 0.048, 0.116, 0.092
+and 0.024 ns and largest time constants of 0.389, 0.537, 0.624 and 0.355 ns
+at typ, slow_cold, slow_hot and fast_hot; the device voltages did not
+change. Each run took about 1.5 to 3.5
 minutes of CPU time, the longer ones with eight runs side by side.
 
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======

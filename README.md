@@ -17,21 +17,21 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 8801be4 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 6 cores of this machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 005011e (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 6 cores of this machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels, the chopper and the sampler with the fingers of each device joined into one device as in their schematics; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| comparator.decision_ns, worst of 30 samples | at most 3 ns | 0.597 | 1.020 | 0.958 | 0.448 | comparator extracted, sampler extracted | met |
-| comparator.offset_mv, sigma of 30 samples | at most 6 mV | 2.94 | 2.86 | 3.28 | 3.21 | as above | met |
-| sampler.settle_error_mv, held value after the sampling edge | at most 3 mV | 0.230 | 0.329 | 0.320 | 0.148 | chopper, sampler and comparator extracted | met |
+| comparator.decision_ns, worst of 30 samples | at most 3 ns | 0.595 | 1.018 | 0.960 | 0.448 | comparator extracted, sampler extracted | met |
+| comparator.offset_mv, sigma of 30 samples | at most 6 mV | 2.91 | 2.83 | 3.24 | 3.19 | as above | met |
+| sampler.settle_error_mv, held value after the sampling edge | at most 3 mV | 0.599 | 0.679 | 0.658 | 0.530 | chopper, sampler and comparator extracted | met |
 | converter.code_error_lsb, ramp and 4.69 MHz sine | at most 1 LSB | 0.694 | | | | as above, DAC schematic | met |
-| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 45.9 | | | | as above | met |
+| converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 45.2 | | | | as above | met |
 | agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.786 | 0.743 | 0.856 | 0.732 | as above | met |
 | agreement.model_diff_lsb, model against transistors | at most 1 LSB | 1 | 1 | 1 | 1 | model and transistors | met |
-| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.83 | 48.80 | 48.74 | 48.74 | model | met |
-| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 67.3 | 65.2 | 64.3 | 66.1 | model | met |
-| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 90.8 | 90.1 | 92.7 | 87.6 | model | met |
-| model.sndr_single_db, 2.4 MHz, single channel (stretch) | at least 46 dB | 47.47 | 47.55 | 47.47 | 47.61 | model | met |
+| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.79 | 48.78 | 48.66 | 48.82 | model | met |
+| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 63.1 | 65.1 | 65.7 | 64.7 | model | met |
+| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 89.5 | 94.9 | 95.2 | 89.7 | model | met |
+| model.sndr_single_db, 2.4 MHz, single channel (stretch) | at least 46 dB | 47.63 | 47.60 | 47.45 | 47.40 | model | met |
 | logic.failures, self-checking bench around the model | 0 | 0 | | | | RTL in Verilator | met |
 | logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | RTL | met |
 | flow.worst_slack_ns, slow and fast corners with a 5% derate | at least 0 ns | 0.108 | | | | routed block, OpenRCX parasitics | met |
@@ -39,13 +39,13 @@ The table gives the figures of the specification's rows, then of the project's o
 | converter.full_scale_vpp (project) | at least 1.6 Vpp | 1.539 | | | | chopper, sampler and comparator extracted | unmet, in `signoff/pending` |
 | converter.mode_errors (project) | 0 | 0 | | | | as above | met |
 | logic.early_valid_codes (project) | 0 | 0 | | | | RTL | met |
-| cdac.cp_ratio_pct (project) | at most 4% | 3.38 | 3.17 | 3.16 | 3.64 | DAC schematic, sampler and comparator extracted | met |
+| cdac.cp_ratio_pct (project) | at most 4% | 3.33 | 3.12 | 3.11 | 3.59 | DAC schematic, sampler and comparator extracted | met |
 | cdac.settle_error_lsb (project) | at most 0.1 LSB | 0.0003 | 0.016 | 0.0015 | 0.0006 | as above | met |
-| cdac.weight_error_lsb, worst of 10 samples (project) | at most 0.25 LSB | 0.064 | | | | as above | met |
+| cdac.weight_error_lsb, worst of 10 samples (project) | at most 0.25 LSB | 0.038 | | | | as above | met |
 | sampler.device_voltage_v (project) | at most 1.65 V | 1.52 | 1.56 | 1.46 | 1.47 | chopper, sampler and comparator extracted | met |
 | model.sndr_db at typ, nominal circuit (project, `gruvic_model_check.toml`) | at least 44 dB | 48.89 | | | | model | met |
 
-Further figures of the same runs: the converter's gain error is 4.0% at typ (1.539 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.60 LSB, and the 32-sample ramps give gain errors of 3.3 to 4.0% over the corners. The model's SNDR without the notch is 40.1 to 47.7 dB over the corners and samples, so calibration gains 1.1 to 8.7 dB; its final offset estimates lie within -0.39 to +0.31 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.049, 0.118, 0.094 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.7 dB. The agreement bench's model differs from the transistors by one code in 6 to 17 of 32 conversions, which follows a gain about 0.5% smaller in the model at typ and slow_cold. Every transistor row also holds at the eight crossed corners of `make crossed`, whose tables are in the block notes in `doc/blocks/`. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
+Further figures of the same runs: the converter's gain error is 4.0% at typ (1.539 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.60 LSB, and the 32-sample ramps give gain errors of 3.3 to 4.0% over the corners. The model's SNDR without the notch is 40.3 to 48.3 dB over the corners and samples, so calibration gains up to 8.5 dB; its final offset estimates lie within -0.37 to +0.28 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.048, 0.116, 0.092 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.6 dB. The agreement bench's model differs from the transistors by one code in 6 to 17 of 32 conversions, which follows a gain about 0.5% smaller in the model at typ and slow_cold. The held error of the sampling path rose from 0.23 to 0.60 mV at typ when the chopper and the sampler were first simulated with joined fingers, and the comparator's kickback leaves decisions within about 3 mV of zero undecided; both are described in `doc/failures.rst`. Every transistor row also held at the eight crossed corners of `make crossed` in its last run, on Magic's per-finger netlists of the chopper and sampler, whose tables are in the block notes in `doc/blocks/`; that run was not repeated with the joined netlists. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
 
 ![Codes of the converter record at typical, drawn cells extracted](doc/plots/converter_codes.png)
 
@@ -53,12 +53,12 @@ The plot shows the codes of the converter record at typ (the converter bench of 
 
 ### 1.1 Drawn cells
 
-Three cells are drawn by klayout.db scripts in `layout/` from the kit's PCells and checked by their own configurations of kind analog, each with one row on the cell alone at typ, slow_cold and fast_hot. The figures below come from the same CI run (extracted cells).
+Three cells are drawn by klayout.db scripts in `layout/` from the kit's PCells and checked by their own configurations of kind analog, each with one row on the cell alone at typ, slow_cold and fast_hot. The figures below come from the same CI run (extracted cells, the chopper's and sampler's with joined fingers, which signoff matched against their schematics).
 
 | cell | area | extracted wiring | DRC, LVS | own row | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| gruvic_chopper | 12435 um2 | 699 fF | 0, match (102 devices) | tracking time constant into 1.64 pF, at most 80 ps | 35.5 | 56.1 | 30.6 |
-| gruvic_sampler | 5528 um2 | 237 fF | 0, match (42 devices) | held error, at most 3 mV | 0.245 | 0.316 | 0.174 |
+| gruvic_chopper | 12435 um2 | 699 fF | 0, match (102 devices) | tracking time constant into 1.64 pF, at most 80 ps | 34.1 | 52.5 | 29.8 |
+| gruvic_sampler | 5528 um2 | 237 fF | 0, match (42 devices) | held error, at most 3 mV | 0.602 | 0.657 | 0.576 |
 | gruvic_comparator | 567 um2 | 56 fF | 0, match (45 devices) | decision time at 3 mV with its loads, at most 3 ns | 0.579 | 0.976 | 0.432 |
 
 The comparator's input pair and both latch pairs are common centroids (A B B A | B A A B between dummies), and its right half is the mirror image of its left. The chopper's four gates and the sampler's two switches are placed as mirror images about the cell's axis. The planted layout fault wires the comparator's output inverters to the wrong track, and the comparator's LVS catches it.
