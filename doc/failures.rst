@@ -418,8 +418,8 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - The differential top-plate voltage swings by a median of 7.6 mV in
        the first nanosecond after CCLK rises (largest 47 mV), and on a
        residue of 3.07 mV it rings through zero twice before the latch
-       resolves (typ, channel A, seventh decision of the conversion
-       sampled at 2326 ns, reference run). The input pair's kickback onto
+       resolves (typ, channel A, last decision of the conversion sampled
+       at 2326 ns, reference run). The input pair's kickback onto
        the top plates, not the held residue alone, then sets the decision.
      - Not mended in this work. Every row is met with it (code error at
        most 0.86 LSB), but it costs up to about half an LSB on a decision
@@ -437,7 +437,9 @@ its fix. Figures are from the schematic unless a line says otherwise.
        name and signoff checks against the schematic. The first 600 ns of
        the agreement ramp at typ, the two netlists side by side, took
        188.8 s of CPU against 214.8 s (12% less) for 24316 against 24136
-       iterations.
+       iterations, and the whole ramp at typ with the decks' present
+       setting took 1262.8 s against 1464.5 s (14% less), each run on a
+       core of its own beside a CI run held to two other cores.
    * - With the joined-finger netlists the sampler bench's held error
        rose from 0.23, 0.33, 0.32 and 0.15 mV to 0.60, 0.68, 0.66 and
        0.53 mV at typ, slow_cold, slow_hot and fast_hot, and the sampler

@@ -116,30 +116,31 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-Two clean CI runs of 8801be4 (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made at the same time on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). Both ended with exit code 0 and the verdicts of section 1.
+Two clean CI runs of 005011e (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). The 6-core run started 7 minutes before the 2-core one, whose first start stopped at apt's lock while the other held it, so the two shared the machine for the first 50 minutes of the 2-core run. Both ended with exit code 0, the same figures and the verdicts of section 1. No run on all 8 cores alone was made. The comparator bench's seconds a sample, its simulation from start to log, give the machine's speed; the fast machine of the plan's review took 13.2 s, so this one ran about 1.5 times slower.
 
-| run | wall time | CPU time (`times` at the end of `.ci/run`, user plus system) |
-|---|---|---|
-| held to 2 cores | 166 minutes (9979 s) | 321 minutes |
-| held to 6 cores | 69 minutes (4113 s) | 334 minutes |
-| e962cb2 (the same benches, a docstring and these notes after), all 8 cores, alone | 50 minutes (3023 s) | 315 minutes |
+| run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
+|---|---|---|---|
+| held to 2 cores | 152 minutes (9100 s) | 289 minutes | 19.9 |
+| held to 6 cores | 57 minutes (3431 s) | 274 minutes | 21.5 |
+| 8801be4 held to 2 cores, the revision before | 166 minutes | 321 minutes | 21 |
 
-Both are over the plan's 200 CPU minutes with the model, and the run on 2 cores is over CI's 120 minutes: landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. The table below gives each bench's time in the run held to 2 cores, as `.ci/run` takes it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record. The converter record's three segments ran beside another bench on the two cores, so its time and that of the benches beside it run ahead of their CPU time; the table adds up to 402 minutes against the 321 that `times` gives.
+The run held to 2 cores is far over the plan's 80 minutes, and over CI's 120 minutes, on this machine; landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. Against 8801be4 it took 9% less wall time and 10% less CPU time. The changes of this revision, each measured against the former netlist or setting: the chopper's and sampler's fingers joined into one device each, 14% less CPU for the whole 32-sample ramp at typ; abstol 1e-10 and vntol 1e-5 in the whole-converter decks, 3 to 4% less; the MODE segment of the converter record 2.0 us instead of 3.1 us. The settings study (`doc/failures.rst`, section 2) found no faster setting that keeps every decision of the ramp as the reference run takes it, because the comparator's kickback leaves decisions about 3 mV from zero undecided, and the model bench's block simulations could not be shortened without moving their parameters (also in the failure log).
+
+`signoff run` starts the runs of a configuration in the order of its rows, the locked rows first, one a core: the comparator's 120 samples, the sampler, the converter record, the four agreement ramps, the model's 20 runs, the logic and the flow, then the project rows' DAC runs, and the planted faults last; the configurations follow one another in the order of `.ci/run`. On 2 cores the converter record (three segments side by side) and the agreement ramps start after 28 minutes and run beside each other, and the model's and the DAC's short runs fill both cores to the end, so no long bench runs alone at the end. The table below gives each bench's time in the run held to 2 cores, as `.ci/run` takes it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record. The converter record's three segments ran beside another bench on the two cores, so its time and that of the benches beside it run ahead of their CPU time; the table adds up to 341 minutes against the 289 that `/usr/bin/time` gives.
 
 | configuration | bench | runs | time a run | time in all |
 |---|---|---|---|---|
-| gruvic | agreement | 4 | 33 min | 131.4 min |
-| gruvic | converter | 1, as 3 segments side by side | 46 min a segment | 138.5 min |
-| gruvic | model | 20 (5 samples at 4 corners) | 2.2 min | 43.6 min |
-| gruvic | comparator | 120 (30 samples at 4 corners), each a simulation and its decision-time step | 21 s | 42.0 min |
-| gruvic | sampler | 4 | 4.0 min | 16.0 min |
-| gruvic | cdac | 14 (4 corners and 10 samples) | 58 s | 13.5 min |
-| gruvic | flow | 1 | 5.9 min | 5.9 min |
+| gruvic | agreement | 4 | 27.5 min | 109.9 min |
+| gruvic | converter | 1, as 3 segments side by side | 31 min a segment | 93.4 min |
+| gruvic | model | 20 (5 samples at 4 corners) | 2.6 min | 51.2 min |
+| gruvic | comparator | 120 (30 samples at 4 corners), each a simulation and its decision-time step | 20 s | 40.5 min |
+| gruvic | sampler | 4 | 3.6 min | 14.4 min |
+| gruvic | cdac | 14 (4 corners and 10 samples) | 66 s | 15.5 min |
+| gruvic | flow | 1 | 7.0 min | 7.0 min |
 | gruvic | logic | 1 | 24 s | 0.4 min |
-| gruvic | the faults (cdac at 4 corners, three in the logic) | 4 | | 3.2 min |
-| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 2.0 min | 6.0 min |
-| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 40 s | 2.0 min |
-| gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 6 | 4 s | 0.4 min |
-| gruvic_model_check | model at typ, and its planted DAC fault | 2 | 2.1 and 2.0 min | 4.1 min |
+| gruvic_chopper | chopper_cell, DRC, LVS, extraction | 3 | 1.6 min | 4.7 min |
+| gruvic_sampler | sampler_cell, DRC, LVS, extraction | 3 | 26 s | 1.3 min |
+| gruvic_comparator | cell, DRC, LVS, extraction, layout fault | 6 | 3 s | 0.3 min |
+| gruvic_model_check | model at typ, and its planted DAC fault | 1 | 1.7 min | 1.7 min |
 
-The machine ran slower than in the clean CI run of 7181b96 (254 CPU minutes held to 6 cores): the comparator bench, unchanged, took 21 s a sample here against 13 s there, and in the run held to 6 cores the agreement and converter benches, unchanged, took 1.38 and 1.39 times their time there. The model bench is the one that changed: its offset and sampling decks hold the DAC's reset-state load instead of the DAC cell, which took the two decks from 69 and 89 s to 26 and 51 s side by side at typ, and the bench from 59 minutes (7181b96) to 44 to 56 minutes here on the slower machine. The largest shares are the transistor simulations of the whole converter, the agreement ramp at four corners and the converter record, at about 6 CPU minutes a simulated microsecond, 85% of it in the PSP devices; the attempts to cut them, and why each was or was not taken, are in `doc/failures.rst`.
+The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 213 s of wall time in the 2-core run.
