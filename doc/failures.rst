@@ -456,6 +456,18 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - Not mended in this work: every row holds with at least 2.3 mV to
        spare against 3 mV. Sizing the cancellation capacitors again on the
        joined netlist is the next step for the sampler.
+   * - The clean CI run of 005011e held to 2 cores took 152 minutes of
+       wall time (289 CPU minutes) against the plan's 80 minutes; a run
+       held to the other 6 cores, sharing the machine for the first 50
+       minutes, took 57 minutes (274 CPU minutes). Both passed.
+     - The whole-converter transients still hold about half of the CPU
+       time, and the one setting that would cut them by 38% (chgtol) moves
+       decisions that the comparator's kickback leaves undecided. The
+       machine ran about 1.5 times slower than the plan's fast machine
+       (comparator 19.9 s a sample against 13.2 s).
+     - Joined fingers, abstol and vntol, and the shorter MODE segment took
+       10% off the CPU time of 8801be4 (321 minutes). The item stands in
+       signoff/pending with these figures.
 
 2. Simulator Settings of the Whole-Converter Decks
 ==================================================

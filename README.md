@@ -116,7 +116,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-Two clean CI runs of 005011e (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). The 6-core run started 7 minutes before the 2-core one, whose first start stopped at apt's lock while the other held it, so the two shared the machine for the first 50 minutes of the 2-core run. Both ended with exit code 0, the same figures and the verdicts of section 1. No run on all 8 cores alone was made. The comparator bench's seconds a sample, its simulation from start to log, give the machine's speed; the fast machine of the plan's review took 13.2 s, so this one ran about 1.5 times slower.
+Two clean CI runs of 005011e (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). The 6-core run started 7 minutes before the 2-core one, whose first start stopped at apt's lock while the other held it, so the two shared the machine for the first 50 minutes of the 2-core run. Both ended with exit code 0, the same figures and the verdicts of section 1. No run on all 8 cores alone was made. The commits after 005011e change documents, the converter plot (redrawn from the 6-core run) and the line of `.ci/run`'s timing summary that gives the comparator's seconds a sample, which 005011e printed wrong (it divided by the simulations and their decision-time steps together); the table below gives the corrected figure. The comparator bench's seconds a sample, its simulation from start to log, give the machine's speed; the fast machine of the plan's review took 13.2 s, so this one ran about 1.5 times slower.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
