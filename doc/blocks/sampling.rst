@@ -263,8 +263,8 @@ the second conversion.
 
 The cell row gave the following figures when the sampler was drawn (commit
 a249931), from Magic's extraction of the sampler with the schematic DAC and
-the extracted comparator. With the fingers joined, the clean CI run of 005011e gave 0.60,
-0.66 and 0.58 mV (section 4 and the failure log).
+the extracted comparator. With the fingers joined, the clean CI run of
+005011e gave 0.60, 0.66 and 0.58 mV (section 4 and the failure log).
 
 =========  =============  ===================
 corner     held_error_mv  held_gain_error_pct
@@ -309,9 +309,9 @@ from ``make crossed``. With the chopper and sampler fingers joined, the clean
 CI run of 005011e gave held errors of 0.60, 0.68, 0.66 and 0.53 mV, gain
 errors of 0.064, 0.076, 0.074 and 0.052%, spreads of 0.048, 0.116, 0.092
 and 0.024 ns and largest time constants of 0.389, 0.537, 0.624 and 0.355 ns
-at typ, slow_cold, slow_hot and fast_hot; the device voltages did not
-change. Each run took about 1.5 to 3.5
-minutes of CPU time, the longer ones with eight runs side by side.
+at typ, slow_cold, slow_hot and fast_hot, and worst device voltages of
+1.52, 1.56, 1.46 and 1.47 V. Each run took about 1.5 to 3.5 minutes of CPU
+time, the longer ones with eight runs side by side.
 
 ==================  ======  ======  =======  =======  =======  =======  =======  =======  =======
 corner              held    offset  gain     residue  spread   tau      sampler  chopper  VDDA
