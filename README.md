@@ -116,12 +116,13 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-Two clean CI runs of 005011e (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). The 6-core run started 7 minutes before the 2-core one, whose first start stopped at apt's lock while the other held it, so the two shared the machine for the first 50 minutes of the 2-core run. Both ended with exit code 0, the same figures and the verdicts of section 1. No run on all 8 cores alone was made. The commits after 005011e change documents, the converter plot (redrawn from the 6-core run) and the line of `.ci/run`'s timing summary that gives the comparator's seconds a sample, which 005011e printed wrong (it divided by the simulations and their decision-time steps together); the table below gives the corrected figure. The comparator bench's seconds a sample, its simulation from start to log, give the machine's speed; the fast machine of the plan's review took 13.2 s, so this one ran about 1.5 times slower.
+Two clean CI runs of 005011e (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME) were made on this machine's 8 cores: one held by taskset to 2 cores (`-j 2`), one to the other 6 (`-j 6`). The 6-core run started 7 minutes before the 2-core one, whose first start stopped at apt's lock while the other held it, so the two shared the machine for the first 50 minutes of the 2-core run. Both ended with exit code 0, the same figures and the verdicts of section 1. A third clean run, of 32146bd on all 8 cores alone, followed (exit 0, same verdicts). The commits after 005011e change documents, the converter plot (redrawn from the 6-core run) and the line of `.ci/run`'s timing summary that gives the comparator's seconds a sample, which 005011e printed wrong (it divided by the simulations and their decision-time steps together); the table below gives the corrected figure. The comparator bench's seconds a sample, its simulation from start to log, give the machine's speed; the fast machine of the plan's review took 13.2 s, so this one ran about 1.5 times slower.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
 | held to 2 cores | 152 minutes (9100 s) | 289 minutes | 19.9 |
 | held to 6 cores | 57 minutes (3431 s) | 274 minutes | 21.5 |
+| 32146bd (docs and the timing line after 005011e), all 8 cores, alone | 49 minutes (2956 s) | 302 minutes | 20.9 |
 | 8801be4 held to 2 cores, the revision before | 166 minutes | 321 minutes | 21 |
 
 The run held to 2 cores is far over the plan's 80 minutes, and over CI's 120 minutes, on this machine; landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. Against 8801be4 it took 9% less wall time and 10% less CPU time. The changes of this revision, each measured against the former netlist or setting: the chopper's and sampler's fingers joined into one device each, 14% less CPU for the whole 32-sample ramp at typ; abstol 1e-10 and vntol 1e-5 in the whole-converter decks, 3 to 4% less; the MODE segment of the converter record 2.0 us instead of 3.1 us. The settings study (`doc/failures.rst`, section 2) found no faster setting that keeps every decision of the ramp as the reference run takes it, because the comparator's kickback leaves decisions about 3 mV from zero undecided, and the model bench's block simulations could not be shortened without moving their parameters (also in the failure log).
