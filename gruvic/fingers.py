@@ -14,7 +14,7 @@ Magic wrote it.
 
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(nmos|pmos)$")
@@ -42,7 +42,6 @@ class Device:
     bulk: str
     model: str
     params: dict
-    fingers: list = field(default_factory=list)
 
     @property
     def key(self):
@@ -106,13 +105,13 @@ def joined(fingers):
 def merge(text):
     """The netlist with parallel fingers joined and shorted dummies dropped;
     also the device counts before and after."""
-    lines = statements(text)
-    groups, order = {}, []
-    for index, line in enumerate(lines):
+    groups, order, before = {}, [], 0
+    for line in statements(text):
         found = device(line)
         if found is None:
             order.append(line)
             continue
+        before += 1
         if "l" not in found.params:
             raise FingerError(f"{found.name}: no l")
         if found.dummy:
@@ -121,7 +120,6 @@ def merge(text):
             groups[found.key] = []
             order.append(found.key)
         groups[found.key].append(found)
-    before = sum(1 for line in lines if device(line) is not None)
     if not groups:
         raise FingerError("no MOS device of the kit in the netlist")
     out = [joined(groups[item]) if isinstance(item, tuple) else item for item in order]
