@@ -327,9 +327,13 @@ Parameter                                Min      Typ      Max      Unit
 VREF source voltage                               0.8               V
 C_dec, VREF pin to VSSA                  1                          nF
 R_dec, series resistance of C_dec        0.01              0.5      ohm
-R_s, source and board resistance                           5        ohm
+R_s, source and board resistance         0.5               5        ohm
 L_s, board, package and bond wire                          10       nH
 =======================================  =======  =======  =======  ======
+
+With R_s below 0.5 ohm and a low-ESR C_dec, the ringing of L_s and C_dec can
+build up over successive conversions until channel A's error at its decision
+instants exceeds the bound of 0.1 LSB.
 
 The bench benches/reference.sp holds both channels' DACs, with the drawn
 sampler and comparator extracted as their load, on one VREF network, and an

@@ -298,3 +298,9 @@ built yet says so.
      - hand runs of the first 600 ns of the agreement ramp at typ,
        slow_cold and fast_hot (largest move 0.63, 0.95 and 1.6 mV); the
        settings study (make settings) at typ and slow_cold
+   * - P2
+     - R_s 0 ohm, R_dec 0.01 ohm: L_s-C_dec ringing built up over
+       successive conversions past 0.1 LSB at the decision instants
+     - moderate
+     - R_s minimum 0.5 ohm in both network tables
+     - reference sweep from 0.5 ohm; build-up in no bench

@@ -62,9 +62,13 @@ Parameter                                Min      Typ      Max      Unit
 VREF source voltage                               0.8               V
 C_dec, VREF pin to VSSA                  1                          nF
 R_dec, series resistance of C_dec        0.01              0.5      ohm
-R_s, source and board resistance                           5        ohm
+R_s, source and board resistance         0.5               5        ohm
 L_s, board, package and bond wire                          10       nH
 =======================================  =======  =======  =======  ======
+
+With R_s below 0.5 ohm and a low-ESR C_dec, the ringing of L_s and C_dec can
+build up over successive conversions until channel A's error at its decision
+instants exceeds the bound of 0.1 LSB.
 
 With this network, channel A's differential error against an ideal VREF is at
 most 0.010 LSB at its decision instants and below 0.0001 LSB at its sampling
@@ -78,8 +82,8 @@ the bench starts from rest. It does not contain the average drop across R_s
 or the ringing left over from earlier conversions, and both grow with R_s and
 with L_s / R_s. Within the stated network the average drop is at most 63 uV
 at 12.5 uA, a gain error of 0.008% shared by both channels, and the slowest
-ringing, 2 L_s / (R_s + R_dec) = 36 ns at 0.5 ohm and 10 nH, has fallen to
-6% by the next conversion 100 ns later.
+ringing, 2 L_s / (R_s + R_dec) = 39 ns at 0.5 ohm, 0.01 ohm and 10 nH, has
+fallen to 8% by the next conversion 100 ns later.
 
 The 1 nF minimum is the effective capacitance over temperature and bias. A
 smaller C_dec gives a larger droop, and with the larger L_s it moves the
