@@ -116,13 +116,14 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-Two clean CI runs were made on this machine's 8 cores (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME). The run of 6bd6b9f was held by taskset to 2 cores (`-j 2`), while a run of the same commit held to the other 6 cores, and later a run of 2e9e4a4 held to those 6 cores, shared the machine with it, together with hand runs of other work on the same 6 cores. Both runs of 6bd6b9f ended SIGNOFF FAIL: one comparator sample (slow_hot, sample 21) stopped on a time step too small, which 2e9e4a4 mends by taking the comparator bench's maximum step back to 100 ps (the failure log). `.ci/run` stops at the first configuration that fails, so the 2-core run ran `signoff/gruvic.toml` whole and no other configuration. The run of 2e9e4a4 held to 6 cores ended with exit code 0 and the verdicts of section 1; its figures are those of section 1. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; 11c97b8 was run once more on all 8 cores with the machine otherwise idle (third row). No run of 2e9e4a4 or 11c97b8 was held to 2 cores.
+Two clean CI runs were made on this machine's 8 cores (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME). The run of 6bd6b9f was held by taskset to 2 cores (`-j 2`), while a run of the same commit held to the other 6 cores, and later a run of 2e9e4a4 held to those 6 cores, shared the machine with it, together with hand runs of other work on the same 6 cores. Both runs of 6bd6b9f ended SIGNOFF FAIL: one comparator sample (slow_hot, sample 21) stopped on a time step too small, which 2e9e4a4 mends by taking the comparator bench's maximum step back to 100 ps (the failure log). `.ci/run` stops at the first configuration that fails, so the 2-core run ran `signoff/gruvic.toml` whole and no other configuration. The run of 2e9e4a4 held to 6 cores ended with exit code 0 and the verdicts of section 1; its figures are those of section 1. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; 11c97b8 was run once more on all 8 cores with the machine otherwise idle (third row). 8ef8f36 changes the reference input's documents and the design review only; it was run on all 8 cores of a later session's machine, otherwise idle (fourth row), where the same benches took 157 CPU minutes against 237 for 11c97b8 and the comparator 13.5 s a sample against 16.0 s. No run of 2e9e4a4, 11c97b8 or 8ef8f36 was held to 2 cores.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
 | 6bd6b9f held to 2 cores, `signoff/gruvic.toml` only | 118 minutes (7075 s) | 226 minutes | 20.7 |
 | 2e9e4a4 held to 6 cores, whole | 55 minutes (3326 s) | 241 minutes | 36.5 |
 | 11c97b8 on all 8 cores, whole, machine otherwise idle (`bash .ci/run` in a fresh clone, exit 0, verdicts of section 1) | 50 minutes (2989 s) | 237 minutes | 16.0 |
+| 8ef8f36 on all 8 cores of a later session's machine, whole, machine otherwise idle (`bash .ci/run` in a fresh clone, exit 0, verdicts of section 1) | 25 minutes (1517 s) | 157 minutes | 13.5 |
 | 005011e held to 2 cores, the revision before | 152 minutes (9100 s) | 289 minutes | 19.9 |
 
 The comparator's seconds a sample are the machine's speed only where the machine is otherwise idle, and it was not: the 6-core run shared its cores with other simulations, and its comparator bench, which needs 19% less work a sample than that of 005011e, took 36.5 s. The 2-core run of 6bd6b9f did not run the three cell configurations and the model check, which took 4.9 minutes in the 6-core run, about 2.5 minutes on 2 cores; with them the run held to 2 cores takes about 121 minutes. That is far over the plan's 80 minutes, and just over CI's 120, on this machine under this load; landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. Against 005011e the 2-core run took 22% less CPU time and about 20% less wall time, although the same benches ran slower (the comparator's work a sample fell 19% while its time rose 4%).
