@@ -116,7 +116,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-Two clean CI runs were made on this machine's 8 cores (`bash .ci/run` in a fresh clone beside `../shared`, empty HOME). The run of 6bd6b9f was held by taskset to 2 cores (`-j 2`), while a run of the same commit held to the other 6 cores, and later a run of 2e9e4a4 held to those 6 cores, shared the machine with it, together with hand runs of other work on the same 6 cores. Both runs of 6bd6b9f ended SIGNOFF FAIL: one comparator sample (slow_hot, sample 21) stopped on a time step too small, which 2e9e4a4 mends by taking the comparator bench's maximum step back to 100 ps (the failure log). `.ci/run` stops at the first configuration that fails, so the 2-core run ran `signoff/gruvic.toml` whole and no other configuration. The run of 2e9e4a4 held to 6 cores ended with exit code 0 and the verdicts of section 1; its figures are those of section 1. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; 11c97b8 was run once more on all 8 cores with the machine otherwise idle (third row). 8ef8f36 changes the reference input's documents and the design review only; it was run on all 8 cores of a later session's machine, otherwise idle (fourth row), where the same benches took 157 CPU minutes against 237 for 11c97b8 and the comparator 13.5 s a sample against 16.0 s. No run of 2e9e4a4, 11c97b8 or 8ef8f36 was held to 2 cores.
+The clean CI runs of the table below were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the fourth on this session's machine, the others on earlier sessions' machines. The run of 6bd6b9f was held by taskset to 2 cores (`-j 2`), while a run of the same commit held to the other 6 cores, and later a run of 2e9e4a4 held to those 6 cores, shared the machine with it, together with hand runs of other work on the same 6 cores. Both runs of 6bd6b9f ended SIGNOFF FAIL: one comparator sample (slow_hot, sample 21) stopped on a time step too small, which 2e9e4a4 mends by taking the comparator bench's maximum step back to 100 ps (the failure log). `.ci/run` stops at the first configuration that fails, so the 2-core run ran `signoff/gruvic.toml` whole and no other configuration. The run of 2e9e4a4 held to 6 cores ended with exit code 0 and the verdicts of section 1; its figures are those of section 1. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; 11c97b8 was run once more on all 8 cores with the machine otherwise idle (third row). 8ef8f36 changes the reference input's documents and the design review only; it was run on all 8 cores of a later session's machine, otherwise idle (fourth row), where the same benches took 157 CPU minutes against 237 for 11c97b8 and the comparator 13.5 s a sample against 16.0 s. No run of 2e9e4a4, 11c97b8 or 8ef8f36 was held to 2 cores.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
