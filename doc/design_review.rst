@@ -249,8 +249,8 @@ built yet says so.
        between the channels, which the notch cannot remove, is not modelled
      - moderate
      - not fixed: simulating channel B's network in every model run adds
-       about a minute of CPU a run against a CI budget that is already
-       exceeded; listed in signoff/pending
+       about a minute of CPU a run, and it was left out while the CI run
+       was over its budget; listed in signoff/pending
      - not covered (signoff/pending, model_sampling_channel_b)
    * - A4
      - the CPU budget of the plan does not close once the model runs 20
@@ -260,8 +260,8 @@ built yet says so.
      - converter record of 32 ramp samples instead of 64, comparator bench
        with the DAC's reset-state load in place of the cell; the total is
        measured in the clean CI run (254 CPU minutes, still over)
-     - the CI run's CPU table in the README; signoff/pending
-       (ci_cpu_budget) while it is over
+     - the CI run's CPU table in the README; the clean run of 8dcf3e8
+       held to 2 cores took 52 of the plan's 80 minutes
    * - A5
      - the sign of the dither removal on a mirrored code and the word
        width of the corrected output were not stated; with the wrong sign

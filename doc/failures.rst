@@ -534,8 +534,12 @@ its fix. Figures are from the schematic unless a line says otherwise.
      - The DAC's drivers, chgtol 5e-14 and the shortened comparator, cdac,
        chopper cell and sampler benches took 22% off the CPU time of
        005011e. The model bench's block decks, about 30% less in hand runs,
-       wait on the branch model-block-decks for a CI run. The item stands
-       in signoff/pending with these figures.
+       wait on the branch model-block-decks for a CI run. The item stood
+       in signoff/pending with these figures. The clean run of 8dcf3e8
+       held to 2 cores, on a later machine otherwise idle, took 52 minutes
+       (101 CPU minutes, comparator 9.2 s a sample against 20.7 s) with the
+       same benches, inside the 80 minutes, and the item left
+       signoff/pending; no bench was changed for it.
 
 2. Simulator Settings of the Whole-Converter Decks
 ==================================================

@@ -116,31 +116,36 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The clean CI runs of the table below were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the fourth on this session's machine, the others on earlier sessions' machines. The run of 6bd6b9f was held by taskset to 2 cores (`-j 2`), while a run of the same commit held to the other 6 cores, and later a run of 2e9e4a4 held to those 6 cores, shared the machine with it, together with hand runs of other work on the same 6 cores. Both runs of 6bd6b9f ended SIGNOFF FAIL: one comparator sample (slow_hot, sample 21) stopped on a time step too small, which 2e9e4a4 mends by taking the comparator bench's maximum step back to 100 ps (the failure log). `.ci/run` stops at the first configuration that fails, so the 2-core run ran `signoff/gruvic.toml` whole and no other configuration. The run of 2e9e4a4 held to 6 cores ended with exit code 0 and the verdicts of section 1; its figures are those of section 1. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; 11c97b8 was run once more on all 8 cores with the machine otherwise idle (third row). 8ef8f36 changes the reference input's documents and the design review only; it was run on all 8 cores of a later session's machine, otherwise idle (fourth row), where the same benches took 157 CPU minutes against 237 for 11c97b8 and the comparator 13.5 s a sample against 16.0 s. No run of 2e9e4a4, 11c97b8 or 8ef8f36 was held to 2 cores.
+The clean CI runs of the first table were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the runs of 8dcf3e8 and 8ef8f36 on this session's machine, the others on earlier sessions' machines. The run of 8dcf3e8 was held by taskset to 2 cores (`taskset -c 0,1`, so `-j 2`) with the machine otherwise idle. It ran every configuration in `signoff/` whole and ended with exit code 0 in 52 minutes, against the plan's 80 minutes held to 2 cores and CI's 120, with the verdicts of section 1; the figures of its report equal those of section 1 (from 2e9e4a4) at the precision given there. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; the commit after 8dcf3e8 changes this section, the design review, the failure log and `signoff/pending` only. The run's comparator took 9.2 s a sample, against 13.2 s in the 2-core run of 3af91e7 (Gruvic Architecture, section 5) and 20.7 s in that of 6bd6b9f, so this machine is among the faster ones: on a machine 1.7 times slower the same run would take about 89 minutes, within CI's 120 but over 80.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
-| 6bd6b9f held to 2 cores, `signoff/gruvic.toml` only | 118 minutes (7075 s) | 226 minutes | 20.7 |
-| 2e9e4a4 held to 6 cores, whole | 55 minutes (3326 s) | 241 minutes | 36.5 |
-| 11c97b8 on all 8 cores, whole, machine otherwise idle (`bash .ci/run` in a fresh clone, exit 0, verdicts of section 1) | 50 minutes (2989 s) | 237 minutes | 16.0 |
-| 8ef8f36 on all 8 cores of a later session's machine, whole, machine otherwise idle (`bash .ci/run` in a fresh clone, exit 0, verdicts of section 1) | 25 minutes (1517 s) | 157 minutes | 13.5 |
-| 005011e held to 2 cores, the revision before | 152 minutes (9100 s) | 289 minutes | 19.9 |
+| 8dcf3e8 held to 2 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 52 minutes (3126 s) | 101 minutes | 9.2 |
+| 8ef8f36 on all 8 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 25 minutes (1517 s) | 157 minutes | 13.5 |
+| 11c97b8 on all 8 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 50 minutes (2989 s) | 237 minutes | 16.0 |
+| 2e9e4a4 held to 6 cores, whole, sharing the machine with the run below and hand runs | 55 minutes (3326 s) | 241 minutes | 36.5 |
+| 6bd6b9f held to 2 cores, `signoff/gruvic.toml` only, sharing the machine as above | 118 minutes (7075 s) | 226 minutes | 20.7 |
+| 005011e held to 2 cores, the revision before 6bd6b9f | 152 minutes (9100 s) | 289 minutes | 19.9 |
 
-The comparator's seconds a sample are the machine's speed only where the machine is otherwise idle, and it was not: the 6-core run shared its cores with other simulations, and its comparator bench, which needs 19% less work a sample than that of 005011e, took 36.5 s. The 2-core run of 6bd6b9f did not run the three cell configurations and the model check, which took 4.9 minutes in the 6-core run, about 2.5 minutes on 2 cores; with them the run held to 2 cores takes about 121 minutes. That is far over the plan's 80 minutes, and just over CI's 120, on this machine under this load; landing on a 2-core machine is not shown, and the item stands in `signoff/pending`. Against 005011e the 2-core run took 22% less CPU time and about 20% less wall time, although the same benches ran slower (the comparator's work a sample fell 19% while its time rose 4%).
+The comparator's seconds a sample are the machine's speed only where the machine is otherwise idle. On all 8 cores, with eight runs side by side, the same benches took 157 CPU minutes against 101 held to 2 cores on the same machine, so a figure of an 8-core run does not stand for a 2-core run. Both runs of 6bd6b9f ended SIGNOFF FAIL: one comparator sample (slow_hot, sample 21) stopped on a time step too small, which 2e9e4a4 mends by taking the comparator bench's maximum step back to 100 ps (the failure log); `.ci/run` stops at the first configuration that fails, so that 2-core run ran `signoff/gruvic.toml` alone.
 
-The changes of this revision, each measured against the former setting or deck side by side: the DAC's drivers sized on the comparator's kickback, after which chgtol 5e-14 passes the settings study and the whole-converter decks take it (25% less CPU for the ramp at slow_cold; chgtol 1e-13 stopped at typ); the comparator bench's capture without breakpoints, nine search steps and a shorter power-up (19% less a sample); the cdac bench's maximum step of 1 ns instead of 50 ps (64% less); the chopper cell bench's of 100 ps instead of 20 ps (79% less); the sampler bench's trapezoidal setting (25% less). The model bench's block decks were cut by about 30% in hand runs, with every parameter within its resolution at typ and slow_cold, but that change has not run in CI and is kept on the branch `model-block-decks`.
+The changes of 6bd6b9f, each measured against the former setting or deck side by side: the DAC's drivers sized on the comparator's kickback, after which chgtol 5e-14 passes the settings study and the whole-converter decks take it (25% less CPU for the ramp at slow_cold; chgtol 1e-13 stopped at typ); the comparator bench's capture without breakpoints, nine search steps and a shorter power-up (19% less a sample); the cdac bench's maximum step of 1 ns instead of 50 ps (64% less); the chopper cell bench's of 100 ps instead of 20 ps (79% less); the sampler bench's trapezoidal setting (25% less). The model bench's block decks were cut by about 30% in hand runs, with every parameter within its resolution at typ and slow_cold, but that change has not run in CI and is kept on the branch `model-block-decks`.
 
-`signoff run` starts the runs of a configuration in the order of its rows, the locked rows first, one a core: the comparator's 120 samples, the sampler, the converter record, the four agreement ramps, the model's 20 runs, the logic and the flow, then the project rows' DAC runs, and the planted faults last; the configurations follow one another in the order of `.ci/run`. On 2 cores the converter record (three segments side by side) and the agreement ramps start after 24 minutes and run beside each other, and the model's and the DAC's short runs fill both cores to the end, so no long bench runs alone at the end. The table below gives each bench's time in the run held to 2 cores, as `.ci/run` takes it from its run folders (computed from the folders after the run, since the run stopped before its summary): the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record. The converter record's three segments ran beside another bench on the two cores, so its time and that of the benches beside it run ahead of their CPU time; the table adds up to 274 minutes against the 226 that `/usr/bin/time` gives.
+`signoff run` starts the runs of a configuration in the order of its rows, the locked rows first, one a core: the comparator's 120 samples, the sampler, the converter record, the four agreement ramps, the model's 20 runs, the logic and the flow, then the project rows' DAC runs, and the planted faults last; the configurations follow one another in the order of `.ci/run`. In the run of 8dcf3e8 held to 2 cores the converter record (three segments side by side) and the agreement ramps started after 12 minutes and ran beside each other until 37 minutes, the model's runs filled the cores from 31 to 45 minutes, and the cell configurations and the model check ran from 48 to 51 minutes. The table below gives each bench's time in that run as `.ci/run` prints it from its run folders: the time from a run's start to its log, which is its CPU time while no more runs than cores go at once, and the sum of the simulations for the converter record. The converter record's three segments ran beside the agreement ramps, so its time and theirs run ahead of their CPU time; the table adds up to 112 minutes against the 101 that `/usr/bin/time` gives.
 
 | configuration | bench | runs | time a run | time in all |
 |---|---|---|---|---|
-| gruvic | agreement | 4 | 21.4 min | 85.5 min |
-| gruvic | converter | 1, as 3 segments side by side | 24 min a segment | 70.9 min |
-| gruvic | model | 20 (5 samples at 4 corners) | 2.5 min | 49.2 min |
-| gruvic | comparator | 120 (30 samples at 4 corners), each a simulation and its decision-time step | 21 s | 42.5 min |
-| gruvic | sampler | 4 | 2.8 min | 11.2 min |
-| gruvic | cdac | 14 (4 corners and 10 samples) | 32 s | 7.4 min |
-| gruvic | flow | 1 | 6.5 min | 6.5 min |
-| gruvic | logic | 1 | 24 s | 0.4 min |
+| gruvic | agreement | 4 | 8.4 min | 33.4 min |
+| gruvic | converter | 1, as 3 segments side by side | 10.7 min from start to log | 25.6 min |
+| gruvic | model | 20 (5 samples at 4 corners) | 1.1 min | 21.9 min |
+| gruvic | comparator | 120 (30 samples at 4 corners), each a simulation and its decision-time step | 9.5 s | 18.9 min |
+| gruvic | sampler | 4 | 1.3 min | 5.1 min |
+| gruvic | flow | 1 | 2.7 min | 2.7 min |
+| gruvic | cdac | 14 (4 corners and 10 samples) | 10 s | 2.3 min |
+| gruvic | logic | 1 | 11 s | 0.2 min |
+| gruvic_model_check | model | 1 | 1.0 min | 1.0 min |
+| gruvic_sampler | sampler_cell | 3 | 13 s | 0.7 min |
+| gruvic_chopper | chopper_cell | 3 | 11 s | 0.6 min |
+| gruvic_comparator | cell | 6 | 2 s | 0.2 min |
 
-In the 6-core run of 2e9e4a4 the cell configurations took 1.2 (chopper cell), 1.3 (sampler cell) and 0.2 minutes (comparator cell) and the model check 2.2 minutes. The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 63 s of wall time in the 2-core run.
+The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 31 s of wall time in the 2-core run.
