@@ -138,6 +138,14 @@ its fix. Figures are from the schematic unless a line says otherwise.
        one track.
      - Metal1 is padded at single vias, and a stub next to one of its own
        net joins that via on Metal2.
+   * - In the drawn chopper, the far end of the off NMOS in each inner gate
+       column lay 20.7 um from the nearest substrate tie, over the 20 um of
+       the kit's latch-up rule LU.b, and the sign-off DRC passed the cell.
+     - Each column had one substrate tie, at its left end, 21 um from the
+       off NMOS. The kit's deck flags an N+Activ shape only when no part of
+       it lies within 20 um of a tie, and the near end of the off NMOS did.
+     - A second tie in every column, under the off NMOS's grounded source
+       strip.
    * - The first comparator layout had a nominal offset of -14.2 mV at typ,
        extracted.
      - Each net ran on one track across the whole cell, so the clock and

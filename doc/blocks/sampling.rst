@@ -189,10 +189,13 @@ left half, and the right half is their mirror image into OUTN, so both
 outputs see the same wires, crossings and neighbours. The inputs run on two
 Metal3 lanes below the columns and change lanes once on the axis, where INN
 passes over INP on Metal4. The enable sequencers are mirror images on either
-side of the input buffers, in one logic row centred on the axis. Each main
-NMOS is drawn as eight fingers of 5.5 um, and the schematic states the same
-eight fingers, because the model makes one 44 um finger about 28% stronger
-at slow_cold than the drawn device. Wire resistance is not extracted. By
+side of the input buffers, in one logic row centred on the axis. Each gate
+column has two substrate ties, one beside its main NMOS and one under the off
+NMOS's grounded source strip, placed so that every part of the column's NMOS
+lies within the 20 um that the kit's latch-up rule LU.b allows from N+Activ
+to a tie. Each main NMOS is drawn as eight fingers of 5.5 um, and the
+schematic states the same eight fingers, because the model makes one 44 um
+finger about 28% stronger at slow_cold than the drawn device. Wire resistance is not extracted. By
 hand, at 0.088 ohm a square on Metal3, the input lane to the far gate adds
 about 2.9 ohm and the output track from the far gate about 2 ohm.
 
