@@ -222,12 +222,12 @@ circuit at typ.
 ==================================  =======  =======  =======  ======  ======
 Parameter                           Min      Typ      Max      Unit    Source
 ==================================  =======  =======  =======  ======  ======
-SNDR, 4.9 MHz at -1 dBFS,           48.66    48.89    48.99    dB      model
+SNDR, 4.9 MHz at -1 dBFS,           48.66    48.89    48.98    dB      model
 interleaved (at least 44)
 SNDR before calibration             40.3              48.3     dB      model
-fs/2 spur, 4.9 MHz sine, below      89.5              106.7    dB      model
+fs/2 spur, 4.9 MHz sine, below      89.2              114.2    dB      model
 full scale (at least 60)
-fs/2 spur, dc input, worst of six   63.1              79.8     dB      model
+fs/2 spur, dc input, worst of six   63.2              80.5     dB      model
 levels, below full scale (at
 least 60)
 SNDR, single channel, 2.4 MHz at    47.40             47.93    dB      model
@@ -302,7 +302,7 @@ DAC binary weight error, worst of            0.038             LSB     DAC schem
 --------
 
 Every figure of sections 7.1 to 7.3 and 9 comes from the clean CI run of
-2e9e4a4 (``bash .ci/run``, which runs ``signoff run`` on every configuration
+26104c0 (``bash .ci/run``, which runs ``signoff run`` on every configuration
 in signoff/), except the comparator noise, which the model bench prints in
 the same run. The chopper and the sampler are simulated there from their
 extractions with the fingers of each device joined, as in their schematics.

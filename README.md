@@ -17,7 +17,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 2e9e4a4 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 6 cores of this machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels, the chopper and the sampler with the fingers of each device joined into one device as in their schematics; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 26104c0 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 2 cores of this session's machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels, the chopper and the sampler with the fingers of each device joined into one device as in their schematics; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The table gives the figures of the specification's rows, then of the project's o
 | converter.power_uw, interleaved, VDDA plus VREF | at most 120 uW | 51.6 | | | | as above | met |
 | agreement.code_error_lsb, 32-sample ramp | at most 1 LSB | 0.504 | 0.467 | 0.501 | 0.559 | as above | met |
 | agreement.model_diff_lsb, model against transistors | at most 1 LSB | 1 | 1 | 1 | 1 | model and transistors | met |
-| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.79 | 48.78 | 48.66 | 48.82 | model | met |
-| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 63.1 | 65.1 | 65.7 | 64.7 | model | met |
-| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 89.7 | 93.4 | 95.1 | 89.7 | model | met |
+| model.sndr_db, 4.9 MHz at -1 dBFS, worst of 5 samples | at least 44 dB | 48.80 | 48.78 | 48.66 | 48.82 | model | met |
+| model.spur_dc_below_fs_db, worst of 6 dc levels and 5 samples | at least 60 dB | 63.2 | 65.2 | 65.7 | 64.7 | model | met |
+| model.spur_sine_below_fs_db, worst of 5 samples | at least 60 dB | 89.9 | 92.9 | 99.2 | 89.2 | model | met |
 | model.sndr_single_db, 2.4 MHz, single channel (stretch) | at least 46 dB | 47.63 | 47.60 | 47.45 | 47.39 | model | met |
 | logic.failures, self-checking bench around the model | 0 | 0 | | | | RTL in Verilator | met |
 | logic.reset_unknown_bits, in Icarus | 0 | 0 | | | | RTL | met |
@@ -45,7 +45,7 @@ The table gives the figures of the specification's rows, then of the project's o
 | sampler.device_voltage_v (project) | at most 1.65 V | 1.52 | 1.57 | 1.47 | 1.48 | chopper, sampler and comparator extracted | met |
 | model.sndr_db at typ, nominal circuit (project, `gruvic_model_check.toml`) | at least 44 dB | 48.89 | | | | model | met |
 
-Further figures of the same runs: the converter's gain error is 3.2% at typ (1.551 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.55 LSB, and the 32-sample ramps give gain errors of 3.1 to 3.5% over the corners. The model's SNDR without the notch is 40.3 to 48.3 dB over the corners and samples, so calibration gains up to 8.5 dB; its final offset estimates lie within -0.37 to +0.28 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.048, 0.116, 0.092 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.6 dB. The agreement bench's model differs from the transistors by one code in 1 or 2 of 32 conversions at each corner (6 to 17 before the DAC's drivers were sized on the comparator's kickback). That resizing moved several figures against the run of 005011e: the comparator's common-mode kick no longer turns differential through the bottom plates, so the code errors fell (ramp at typ 0.786 to 0.504 LSB) and the clipping level rose (1.539 to 1.551 Vpp), the DAC settles faster (0.016 to 0.0004 LSB at slow_cold), while the wider drivers raised the power from 45.2 to 51.6 uW and the sampling path's held error at fast_hot from 0.53 to 0.77 mV (hand runs of the sampler bench's fast_hot deck of the CI run of 6bd6b9f, chopper, sampler and comparator extracted, DAC schematic: 0.78 mV with Gear at reltol 1e-5, 0.77 mV with the bench's trapezoidal setting, 0.75 mV with Gear at reltol 1e-4). The DAC's reset-state load, which stands in for the DAC in the comparator bench and the model's offset and sampling decks, still holds the former drivers (listed in `signoff/pending`). Every transistor row also held at the eight crossed corners of `make crossed` in its last run, on Magic's per-finger netlists of the chopper and sampler and the former DAC drivers, whose tables are in the block notes in `doc/blocks/`; that run was not repeated since. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
+Further figures of the same runs: the converter's gain error is 3.2% at typ (1.551 Vpp clipping level, from C_P/C_T), its sine error against a four-parameter fit is 0.55 LSB, and the 32-sample ramps give gain errors of 3.1 to 3.5% over the corners. The model's SNDR without the notch is 40.3 to 48.3 dB over the corners and samples, so calibration gains up to 8.6 dB; its final offset estimates lie within -0.36 to +0.28 mV of the simulated offsets. The comparator's noise estimate (.noise of the integration phase, latch left out) is 0.16 to 0.30 mV rms. The tracking time constant of the sampling path varies by 0.048, 0.116, 0.092 and 0.024 ns over the input swing at the four corners, above the plan's 0.05 ns budget at the slow corners (listed in `signoff/pending`); the model, whose sampling error is fitted from the same network, still gives at least 48.6 dB. The agreement bench's model differs from the transistors by one code in 1 or 2 of 32 conversions at each corner (6 to 17 before the DAC's drivers were sized on the comparator's kickback). That resizing moved several figures against the run of 005011e: the comparator's common-mode kick no longer turns differential through the bottom plates, so the code errors fell (ramp at typ 0.786 to 0.504 LSB) and the clipping level rose (1.539 to 1.551 Vpp), the DAC settles faster (0.016 to 0.0004 LSB at slow_cold), while the wider drivers raised the power from 45.2 to 51.6 uW and the sampling path's held error at fast_hot from 0.53 to 0.77 mV (hand runs of the sampler bench's fast_hot deck of the CI run of 6bd6b9f, chopper, sampler and comparator extracted, DAC schematic: 0.78 mV with Gear at reltol 1e-5, 0.77 mV with the bench's trapezoidal setting, 0.75 mV with Gear at reltol 1e-4). The DAC's reset-state load, which stands in for the DAC in the comparator bench and the model's offset and sampling decks, still holds the former drivers (listed in `signoff/pending`). Every transistor row also held at the eight crossed corners of `make crossed` in its last run, on Magic's per-finger netlists of the chopper and sampler and the former DAC drivers, whose tables are in the block notes in `doc/blocks/`; that run was not repeated since. The datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and maximum with their sources.
 
 ![Codes of the converter record at typical, drawn cells extracted](doc/plots/converter_codes.png)
 
@@ -116,10 +116,11 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The clean CI runs of the first table were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the runs of 8dcf3e8 and 8ef8f36 on this session's machine, the others on earlier sessions' machines. The run of 8dcf3e8 was held by taskset to 2 cores (`taskset -c 0,1`, so `-j 2`) with the machine otherwise idle. It ran every configuration in `signoff/` whole and ended with exit code 0 in 52 minutes, against the plan's 80 minutes held to 2 cores and CI's 120, with the verdicts of section 1; the figures of its report equal those of section 1 (from 2e9e4a4) at the precision given there. The commits after 2e9e4a4 change documents, the text of `signoff/pending`, one comment in the sampler bench and, in 11c97b8, how the settings study reads a stopped run's log; the commit after 8dcf3e8 changes this section, the design review, the failure log and `signoff/pending` only. The run's comparator took 9.2 s a sample, against 13.2 s in the 2-core run of 3af91e7 (Gruvic Architecture, section 5) and 20.7 s in that of 6bd6b9f, so this machine is among the faster ones: on a machine 1.7 times slower the same run would take about 89 minutes, within CI's 120 but over 80.
+The clean CI runs of the first table were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the run of 26104c0 on this session's machine, the others on earlier sessions' machines. The runs of 26104c0 and 8dcf3e8 were held by taskset to 2 cores (`taskset -c 0,1`, so `-j 2`) with the machine otherwise idle. The run of 26104c0 ran every configuration in `signoff/` whole and ended with exit code 0 in 63 minutes, against the plan's 80 minutes held to 2 cores and CI's 120, with the verdicts of section 1, whose figures come from it; the commit after it changes documents only. Its comparator took 10.2 s a sample, against 9.2 s in the 2-core run of 8dcf3e8, 13.2 s in that of 3af91e7 (Gruvic Architecture, section 5) and 20.7 s in that of 6bd6b9f. On a machine 1.7 times slower than this one the same run would take about 107 minutes, within CI's 120 but over 80.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
+| 26104c0 held to 2 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 63 minutes (3803 s) | 122 minutes | 10.2 |
 | 8dcf3e8 held to 2 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 52 minutes (3126 s) | 101 minutes | 9.2 |
 | 8ef8f36 on all 8 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 25 minutes (1517 s) | 157 minutes | 13.5 |
 | 11c97b8 on all 8 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 50 minutes (2989 s) | 237 minutes | 16.0 |
@@ -148,4 +149,6 @@ The changes of 6bd6b9f, each measured against the former setting or deck side by
 | gruvic_chopper | chopper_cell | 3 | 11 s | 0.6 min |
 | gruvic_comparator | cell | 6 | 2 s | 0.2 min |
 
-The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 31 s of wall time in the 2-core run.
+In the run of 26104c0 the comparator, model, sampler, flow and cdac benches took 11 to 22% longer than in the table (comparator 20.9, model 24.8 minutes), and the converter record and the agreement ramps, side by side, 40.5 and 41.0 minutes; its benches' times add up to 143 minutes against the 122 that `/usr/bin/time` gives.
+
+The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 31 s of wall time in the 2-core run of 8dcf3e8 and 42 s in that of 26104c0.
