@@ -186,11 +186,11 @@ def tap(frame, local_x, row, kind, net, down):
     stub(x, row + 0.5, [track_y], [(name, track_width)])
 
 
-def tie_below(frame, local_x, row, strip):
+def tie_below(frame, local_x, row):
     """Substrate tap, 1 x 1 um, centred under a vssa strip below the row and
     joined to that strip's Metal2 stub by one via, so it needs no stub of its
     own."""
-    x = frame.x(local_x + strip)
+    x = frame.x(local_x)
     y = row - 1.1
     cell.place("ptap1", x - 0.5, y - 0.5, w="1u", l="1u")
     cell.via("Metal1", "Metal2", x, y)
@@ -271,9 +271,11 @@ for suffix, frame, input_net, output_net, pair, lane in COLUMNS:
         device(frame, local_x, row, kind, w, drain, gate, source, local, above, ng=fingers)
     # The tap beside the main NMOS lies 21 um from the off NMOS, over the
     # 20 um the kit allows from any part of N+Activ to a substrate tie, so a
-    # second tie sits under that NMOS's grounded source strip.
-    off = shapes("nmos", w="2u", l="0.13u", ng=1)["Metal1"][0].center().x
-    tie_below(frame, 21.8, row, off)
+    # second tie sits under that NMOS's grounded source strip, the first
+    # strip, which device() gives the source.
+    off_x, _, off_w, _, _, _, _ = next(slot for slot in slots if slot[4:6] == ("discharge", "off"))
+    strip = shapes("nmos", w=off_w, l="0.13u", ng=1)["Metal1"][0].center().x
+    tie_below(frame, off_x + strip, row)
     tap(frame, 29.0, row, "ntap1", "vdda", local)
     tap(frame, 36.1, row, "ntap1", "boost_top", local)
     well(frame, 24.2, 30.0, row, 2.0)
