@@ -141,8 +141,8 @@ its fix. Figures are from the schematic unless a line says otherwise.
    * - In the drawn chopper, the far end of the off NMOS in each inner gate
        column lay 20.7 um from the nearest substrate tie, over the 20 um of
        the kit's latch-up rule LU.b, and the sign-off DRC passed the cell.
-     - Each column had one substrate tie, at its left end, 21 um from the
-       off NMOS. The kit's deck flags an N+Activ shape only when no part of
+     - Each column had one substrate tie, beside its main NMOS, 21 um from
+       the off NMOS. The kit's deck flags an N+Activ shape only when no part of
        it lies within 20 um of a tie, and the near end of the off NMOS did.
      - A second tie in every column, under the off NMOS's grounded source
        strip.

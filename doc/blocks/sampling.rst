@@ -195,9 +195,10 @@ NMOS's grounded source strip, placed so that every part of the column's NMOS
 lies within the 20 um that the kit's latch-up rule LU.b allows from N+Activ
 to a tie. Each main NMOS is drawn as eight fingers of 5.5 um, and the
 schematic states the same eight fingers, because the model makes one 44 um
-finger about 28% stronger at slow_cold than the drawn device. Wire resistance is not extracted. By
-hand, at 0.088 ohm a square on Metal3, the input lane to the far gate adds
-about 2.9 ohm and the output track from the far gate about 2 ohm.
+finger about 28% stronger at slow_cold than the drawn device. Wire
+resistance is not extracted. By hand, at 0.088 ohm a square on Metal3, the
+input lane to the far gate adds about 2.9 ohm and the output track from the
+far gate about 2 ohm.
 
 The sampler is drawn by ``layout/gruvic_sampler.py`` as one row of devices
 (92.5 x 59.8 um, 5528 um2). The P switch is on the left, the N switch is its
