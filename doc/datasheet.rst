@@ -302,7 +302,7 @@ DAC binary weight error, worst of            0.038             LSB     DAC schem
 --------
 
 Every figure of sections 7.1 to 7.3 and 9 comes from the clean CI run of
-26104c0 (``bash .ci/run``, which runs ``signoff run`` on every configuration
+4e3952d (``bash .ci/run``, which runs ``signoff run`` on every configuration
 in signoff/), except the comparator noise, which the model bench prints in
 the same run. The chopper and the sampler are simulated there from their
 extractions with the fingers of each device joined, as in their schematics.

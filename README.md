@@ -17,7 +17,7 @@ Gruvic is an 8-bit, two-channel time-interleaved SAR ADC, hard IP on IHP SG13G2.
 
 ## 1. Results
 
-The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 26104c0 (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 2 cores of this session's machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels, the chopper and the sampler with the fingers of each device joined into one device as in their schematics; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
+The table gives the figures of the specification's rows, then of the project's own rows. Every figure comes from the clean CI run of 4e3952d (`bash .ci/run` in a fresh clone beside `../shared` with an empty HOME, held to 2 cores of this session's machine), which runs `signoff run` whole on every configuration in `signoff/`. The comparator runs 30 mismatch samples a corner and the model 5. The chopper, the sampler and the comparator are drawn, and every transistor bench simulates their extracted layouts (capacitance only) in both channels, the chopper and the sampler with the fingers of each device joined into one device as in their schematics; the comparator bench holds the DAC's reset-state load in place of the DAC cell. The DAC, the input resistors and the levels above stay schematic, with estimated wire loads, which is why `signoff` reports those rows as met "on the schematic". The model's figures come from the model, with its parameters from block simulations of the same extracted cells and schematic DAC at each corner and sample. The sign-off verdict of `signoff/gruvic.toml` is SIGNOFF OPEN, with full_scale the only failing row, and every open item is in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -116,10 +116,11 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 
 ## 4. Run time
 
-The clean CI runs of the first table were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the run of 26104c0 on this session's machine, the others on earlier sessions' machines. The runs of 26104c0 and 8dcf3e8 were held by taskset to 2 cores (`taskset -c 0,1`, so `-j 2`) with the machine otherwise idle. The run of 26104c0 ran every configuration in `signoff/` whole and ended with exit code 0 in 63 minutes, against the plan's 80 minutes held to 2 cores and CI's 120, with the verdicts of section 1, whose figures come from it; the commit after it changes documents only. Its comparator took 10.2 s a sample, against 9.2 s in the 2-core run of 8dcf3e8, 13.2 s in that of 3af91e7 (Gruvic Architecture, section 5) and 20.7 s in that of 6bd6b9f. On a machine 1.7 times slower than this one the same run would take about 107 minutes, within CI's 120 but over 80.
+The clean CI runs of the first table were made with `bash .ci/run` in a fresh clone beside `../shared`, empty HOME, on 8-core machines: the runs of 4e3952d and 26104c0 on this session's machine, the others on earlier sessions' machines. The runs of 4e3952d, 26104c0 and 8dcf3e8 were held by taskset to 2 cores (`taskset -c 0,1`, so `-j 2`) with the machine otherwise idle. The run of 4e3952d ran every configuration in `signoff/` whole and ended with exit code 0 in 64 minutes, against the plan's 80 minutes held to 2 cores and CI's 120, with the verdicts of section 1, whose figures come from it; the run of 26104c0, whose chopper GDS is the same, gave the same figures. The commit after 4e3952d changes documents only. The run's comparator took 10.2 s a sample, against 9.2 s in the 2-core run of 8dcf3e8, 13.2 s in that of 3af91e7 (Gruvic Architecture, section 5) and 20.7 s in that of 6bd6b9f. On a machine 1.7 times slower than this one the same run would take about 109 minutes, within CI's 120 but over 80.
 
 | run | wall time | CPU time (`/usr/bin/time` of `.ci/run`, user plus system) | comparator, s a sample |
 |---|---|---|---|
+| 4e3952d held to 2 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 64 minutes (3833 s) | 124 minutes | 10.2 |
 | 26104c0 held to 2 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 63 minutes (3803 s) | 122 minutes | 10.2 |
 | 8dcf3e8 held to 2 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 52 minutes (3126 s) | 101 minutes | 9.2 |
 | 8ef8f36 on all 8 cores, whole, machine otherwise idle (exit 0, verdicts of section 1) | 25 minutes (1517 s) | 157 minutes | 13.5 |
@@ -149,6 +150,6 @@ The changes of 6bd6b9f, each measured against the former setting or deck side by
 | gruvic_chopper | chopper_cell | 3 | 11 s | 0.6 min |
 | gruvic_comparator | cell | 6 | 2 s | 0.2 min |
 
-In the run of 26104c0 the comparator, model, sampler, flow and cdac benches took 11 to 22% longer than in the table (comparator 20.9, model 24.8 minutes), and the converter record and the agreement ramps, side by side, 40.5 and 41.0 minutes; its benches' times add up to 143 minutes against the 122 that `/usr/bin/time` gives.
+In the run of 4e3952d the comparator bench took 20.8 minutes, the model 23.4 and the sampler 6.6, and the converter record and the agreement ramps, side by side, 43.2 and 44.9 minutes; its benches' times add up to 147 minutes against the 124 that `/usr/bin/time` gives.
 
-The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 31 s of wall time in the 2-core run of 8dcf3e8 and 42 s in that of 26104c0.
+The planted faults of `signoff/gruvic.toml` (the DAC fault at four corners and three in the logic) are not in the table, whose reader finds their runs in folders of their own; the faults check took 31 s of wall time in the 2-core run of 8dcf3e8 and 36 s in that of 4e3952d.
